@@ -1,0 +1,32 @@
+`timescale 1ns / 1ps
+
+// d_cosim shell: one input and one output vector, most significant bit first in the deck
+module wurmep_ctrl_cosim (
+    input  logic [22:0] in_vec,
+    output logic [44:0] out_vec
+);
+
+  logic [31:0] en;
+  logic [4:0] dac_code, hold_code;
+  logic rank, ranked, window;
+
+  wurmep_ctrl #(.PRESCALE(2)) ctrl (
+      .clk16    (in_vec[22]),
+      .rst_n    (in_vec[21]),
+      .refclk   (in_vec[20]),
+      .search_en(in_vec[19]),
+      .up       (in_vec[18]),
+      .code     (in_vec[17:13]),
+      .vin_word (in_vec[12:4]),
+      .gray     (in_vec[3:0]),
+      .en       (en),
+      .dac_code (dac_code),
+      .hold_code(hold_code),
+      .rank     (rank),
+      .ranked   (ranked),
+      .window   (window)
+  );
+
+  assign out_vec = {en, dac_code, hold_code, rank, ranked, window};
+
+endmodule
