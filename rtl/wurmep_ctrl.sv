@@ -112,8 +112,14 @@ module wurmep_ctrl #(
       coarse  <= coarse_next;
     end
 
-  always_comb
-    for (int i = 0; i < Units; i++) en[i] = (6'(i) < units);
+  // thermometer enables, registered so that each bit changes once a cycle
+  function automatic logic [31:0] thermometer(input logic [5:0] count);
+    for (int i = 0; i < Units; i++) thermometer[i] = 6'(i) < count;
+  endfunction
+
+  always_ff @(posedge clk16 or negedge reset_n)
+    if (!reset_n) en <= '0;
+    else en <= thermometer(units_next);
 
   // settling: four reversals, then sixteen cycles without a coarse step
   logic [2:0] reversals;
@@ -137,16 +143,22 @@ module wurmep_ctrl #(
   logic [4:0] search_code;
   logic       search_active;
   logic       ramp_done;
+  logic [1:0] ramp_tick;
   wire  [4:0] target = search_active ? search_code : code_in;
+  wire        ramp_step = ramp_tick == 2'd3;
   wire        setpoint_change = ramp_done ? (target != dac_code)
-                                          : (refclk_edge && target != dac_code);
+                                          : (ramp_step && target != dac_code);
+
+  // soft start: one code every four cycles (20 mV/us), slow enough for N_int to follow
   always_ff @(posedge clk16 or negedge reset_n)
     if (!reset_n) begin
       dac_code  <= '0;
       ramp_done <= 1'b0;
+      ramp_tick <= '0;
     end else if (!ramp_done) begin
+      ramp_tick <= ramp_tick + 2'd1;
       if (target == dac_code) ramp_done <= 1'b1;
-      else if (refclk_edge) dac_code <= (target > dac_code) ? dac_code + 5'd1 : dac_code - 5'd1;
+      else if (ramp_step) dac_code <= (target > dac_code) ? dac_code + 5'd1 : dac_code - 5'd1;
     end else begin
       dac_code <= target;
     end

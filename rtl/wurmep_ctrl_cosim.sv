@@ -29,4 +29,10 @@ module wurmep_ctrl_cosim (
 
   assign out_vec = {en, dac_code, hold_code, rank, ranked, window};
 
+  // each finished window goes to the simulator's log for the whole-circuit bench
+  always @(posedge in_vec[22])
+    if (ctrl.result_valid)
+      $display("window code=%0d sum=%0d cycles=%0d energy=%0d marked=%0d",
+               ctrl.result_code, ctrl.unit_sum, ctrl.cycles, ctrl.energy, ctrl.result_marked);
+
 endmodule

@@ -1,0 +1,108 @@
+Design review
+=============
+
+The plan was reviewed before any circuit work by reviewers who had no part in it. They worked concrete
+cases through it by hand and with small cycle-level iterations, and a second reading of the plan added
+three cases. The table keeps each failing case, how bad it was, what we changed and the test or run
+that now covers it. A cover marked *not built yet* belongs to a part that is still in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A counter that only integrates the decisions, feeding a decap that integrates again, orbits
+       by 95 mV at 0.40 V and 200 uA and never settles after the 20 to 100 uA step.
+     - breaks ripple, step recovery and mean Vdd
+     - N = N_int + d with N_int in quarter units. Our own iteration then showed that a whole unit
+       a decision in long runs still rings after the step at typical (4.7 us to recover), so long
+       runs move N_int by half a unit a decision.
+     - ``tests/test_loop.py`` at the three corners with one and two cycles of delay, including the
+       ringing law as a kept case; the regulation and load_step benches
+   * - R2
+     - The replica's frequency spreads 40 to 400 times over corners and Vdd, so a prescaler read at
+       16 MHz aliases at fast_hot or gives a handful of counts at slow_cold.
+     - breaks ranking or efficiency at a corner
+     - Count in the vdd domain (prescaler by P and a 4-bit Gray counter), shift each bit, snap both
+       window ends to counted edges, and measure the replica before sizing the ring.
+     - the level_shift bench (replica frequency and lost edges at every corner); the replica sweep
+       recorded in ``doc/replica_frequency.rst``
+   * - R3
+     - A window opened while Vdd was still moving after a setpoint change made 0.48 V look cheaper
+       than 0.42 V at low activity.
+     - breaks the product in use
+     - A window opens only after three REFCLK periods and a settled loop. Start-up ramps the code.
+       The whole bench removes the decap's charge change from its reference energy and prints Vdd
+       minus vset at each window's opening.
+     - the whole bench at every corner; the controller's own bench is not built yet
+   * - R4
+     - A Johnson prescaler without reset has a second ring of states that it never leaves.
+     - breaks the product after half of all power-ups
+     - A prescaler and Gray counter in which every state is legal. The controller drops a jump of
+       eight or more counts in one read.
+     - the counter bench, started from every state
+   * - R5
+     - At slow_cold, 200 uA and code 20 the loop pins N at 32, no reversal comes and no window opens.
+     - breaks the search
+     - A window opens anyway after eight REFCLK periods and is marked. A window with no reversal of
+       the comparator inside it is marked too, and a marked window ranks behind an unmarked one.
+     - not built yet (model and controller bench)
+   * - R6
+     - E_tot uses the code's voltage, so a few mV of mean error tilt the ranking by several per cent
+       at slow_cold.
+     - risk to the rank rows
+     - A rank error budget under 4 % with exact N_clk by snapping. The whole bench prints the
+       controller's ratio beside the simulated one.
+     - the whole bench at every corner; the offset sweep of the model is not built yet
+   * - R7
+     - Controller flip-flops clocked at 16 MHz alone would take the no-load overhead past 12 uW.
+     - breaks the overhead row in use
+     - Only the modulation path and the synchronisers need the 16 MHz clock; the measurement datapath
+       is enabled only inside windows.
+     - not built yet (controller flow and its power report)
+   * - R8
+     - The first estimate of the whole run was 26 min to 2 h, and CI about 165 min.
+     - risk of time-outs and of CI failing
+     - Time a slice of the top before fixing run lengths, keep the replica and the tile pipeline
+       small, and cut device count where the function allows.
+     - the recorded timing slice in ``doc/run_time.rst``; CI's wall time
+   * - R9
+     - The drivers' budget did not add up, and S2 and S3 at minimum length need about 140 fF of
+       gate each at slow_cold.
+     - breaks the efficiency rows
+     - A device sweep over length before sizing S2 and S3.
+     - ``doc/device_sweep.rst``; efficiency in the regulation bench
+   * - R10
+     - Three plateaus in 10 us left too little settled signal.
+     - risk to mean Vdd and ripple
+     - Each plateau gets 2 us to settle and 2 us measured.
+     - the regulation bench
+   * - S1
+     - At fast_hot, 0.42 V and 20 uA the loop dithers between 0 and 1 units, so a rule that marks any
+       window in which N was 0 marks both windows, rank keeps its reset value and a bench that reads
+       only rank can pass without a comparison.
+     - breaks the rank rows silently
+     - A window is marked only when the comparator never reversed inside it. Two marked windows are
+       ordered by energy like two unmarked ones. The controller raises ``ranked`` once it has compared
+       two windows of different setpoints, and the whole bench's rank_ok is 0 unless ``ranked`` is
+       set and the two reported windows are those of 0.42 and 0.48 V.
+     - ``tests/test_measure.py`` (rank_ok with and without a comparison); the whole bench
+   * - S2
+     - After start-up the stored window of the start code was taken with the tile idle. With the
+       tile busy later, every trial loses against that old window and the search stays put.
+     - breaks the search
+     - The current code is measured afresh when search_en rises and at the start of every tracking
+       round, and each trial is compared with that window.
+     - not built yet (controller bench and model)
+   * - S3
+     - The mean Vdd and efficiency rows can pass on a schematic array, without the plate, routing
+       and switch wiring parasitics that matter most at 0.50 V and slow_cold.
+     - false pass of the extracted rows
+     - The array is to be drawn, extracted and simulated in a configuration of kind analog. Until it
+       is, those rows stand in the pending list.
+     - not built yet (drawn array)

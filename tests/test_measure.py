@@ -1,0 +1,197 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from wurmep import measure
+from wurmep.measure import MeasureError
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_reads_sine_and_clock():
+    data = measure.read_wrdata(CASES / "sine_and_clock.txt", ["v(vdd)", "v(tile_clk)"], stop=1e-6)
+    assert len(data["time"]) == 201
+    assert measure.mean(data["time"], data["v(vdd)"], 0, 1e-6) == pytest.approx(0.45, abs=2e-4)
+    assert measure.peak_to_peak(data["time"], data["v(vdd)"], 0, 1e-6) == pytest.approx(0.02, rel=0.02)
+    assert len(measure.rising_edges(data["time"], data["v(tile_clk)"], 0.225)) in (49, 50)
+
+
+@pytest.mark.parametrize("name", ["truncated.txt", "garbled.txt", "no_clock.txt", "absent.txt"])
+def test_bad_files_fail(name):
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(CASES / name, ["v(vdd)", "v(tile_clk)"], stop=1e-6)
+
+
+def test_mean_of_step_weights_time():
+    time = np.array([0.0, 1.0, 1.0, 4.0])
+    value = np.array([0.0, 0.0, 1.0, 1.0])
+    assert measure.mean(time, value, 0.0, 4.0) == pytest.approx(0.75)
+    assert measure.mean(time, value, 2.0, 4.0) == pytest.approx(1.0)
+
+
+def test_span_outside_run_fails():
+    time = np.linspace(0, 1, 11)
+    with pytest.raises(MeasureError):
+        measure.mean(time, time, 0.5, 2.0)
+
+
+def test_ripple_of_triangle():
+    time = np.linspace(0, 1e-6, 1001)
+    value = 0.45 + 0.012 * np.abs(((time * 16e6) % 1) - 0.5)
+    assert measure.peak_to_peak(time, value, 0.1e-6, 0.9e-6) == pytest.approx(0.006, rel=0.01)
+
+
+def test_efficiency_known_ratio():
+    time = np.linspace(0, 1e-6, 101)
+    power_in = np.full_like(time, 100e-6)
+    power_out = np.full_like(time, 64e-6)
+    assert measure.efficiency(time, power_out, power_in, 0, 1e-6) == pytest.approx(64.0)
+    # swapped arguments must not pass as the same figure
+    assert measure.efficiency(time, power_in, power_out, 0, 1e-6) == pytest.approx(156.25)
+
+
+def test_efficiency_without_input_fails():
+    time = np.linspace(0, 1, 11)
+    with pytest.raises(MeasureError):
+        measure.efficiency(time, time, -np.ones(11), 0, 1)
+
+
+def test_settle_time():
+    time = np.linspace(0, 10e-6, 10001)
+    value = 0.45 - 0.05 * np.exp(-np.maximum(time - 1e-6, 0) / 1e-6) * (time >= 1e-6)
+    # 50 mV decaying with 1 us: inside 15 mV after ln(50/15) us
+    settle = measure.settle_time(time, value, 0.45, 0.015, 1e-6)
+    assert settle == pytest.approx(np.log(50 / 15) * 1e-6, rel=0.01)
+    assert measure.settle_time(time, value - 0.03, 0.45, 0.015, 1e-6) is None
+
+
+def test_energy_per_cycle_removes_decap_term():
+    time = np.linspace(0, 8e-6, 8001)
+    vin = np.full_like(time, 1.2)
+    current = np.full_like(time, 75e-6)
+    vdd = 0.45 + 0.01 * time / 8e-6
+    clock = 0.45 * ((time * 10e6) % 1 < 0.5)
+    energy = measure.energy_per_cycle(time, vin, current, vdd, clock, 0, 8e-6, 1e-9, 0.225)
+    drawn = 1.2 * 75e-6 * 8e-6
+    gained = 1e-9 * 0.01
+    cycles = 79
+    assert energy == pytest.approx((drawn - 0.6 * gained) / cycles, rel=1e-3)
+    # a falling vdd adds the decap's charge back
+    falling = measure.energy_per_cycle(time, vin, current, vdd[::-1], clock, 0, 8e-6, 1e-9, 0.225)
+    assert falling > energy
+
+
+@pytest.mark.parametrize(
+    "first, second, rank, expected",
+    [
+        (1.0, 0.8, 1, 1),
+        (1.0, 0.8, 0, 0),
+        (0.8, 1.0, 0, 1),
+        (0.8, 1.0, 1, 0),
+        (1.0, 0.97, 0, 1),
+        (0.97, 1.0, 1, 1),
+    ],
+)
+def test_rank_ok_both_orders(first, second, rank, expected):
+    assert measure.rank_ok(first, second, rank, ranked=1) == expected
+
+
+def test_rank_ok_needs_a_comparison():
+    assert measure.rank_ok(1.0, 0.8, 1, ranked=0) == 0
+    assert measure.rank_ok(1.0, 0.99, 0, ranked=0) == 0
+
+
+def test_rank_ok_rejects_bad_energy():
+    with pytest.raises(MeasureError):
+        measure.rank_ok(0.0, 1.0, 1, 1)
+
+
+def gray(count):
+    return count ^ (count >> 1)
+
+
+def test_gray_sequence_is_legal():
+    sequence = [gray(count % 16) for count in range(40) for _ in range(3)]
+    assert measure.illegal_steps(sequence) == 0
+
+
+def test_gray_sequence_with_skip_and_reverse():
+    counts = list(range(10)) + [12, 11, 13]
+    sequence = [gray(count) for count in counts]
+    # 9 to 12 skips, 12 to 11 goes back, 11 to 13 skips
+    assert measure.illegal_steps(sequence) == 3
+
+
+def test_missed_edges():
+    true = [gray(count) for count in range(14) for _ in range(4)]
+    lagged = [true[0]] * 2 + true[:-2]
+    assert measure.missed_edges(true, lagged) == 0
+    lost = [word for word in lagged]
+    # the shifted copy holds count 5 through count 6
+    lost = [gray(5) if word == gray(6) else word for word in lost]
+    assert measure.missed_edges(true, lost) == 1
+    with pytest.raises(MeasureError):
+        measure.missed_edges([3] * 10, [3] * 10)
+
+
+def test_logic_levels_hold_between_thresholds():
+    value = np.array([0.0, 0.5, 1.0, 0.5, 0.1])
+    assert list(measure.logic_levels(value, 1.0)) == [0, 0, 1, 1, 0]
+
+
+def test_post_reads_figures_and_rejects_missing():
+    from wurmep import post
+
+    found = post.figures("setpoint = 4.5e-01\nnoise line\nstep_time =  3.1e-06 at= 1\n")
+    assert found == {"setpoint": 0.45, "step_time": 3.1e-06}
+    with pytest.raises(MeasureError):
+        post.need(found, "decap")
+
+
+def test_post_reads_controller_windows():
+    from wurmep import post
+
+    log = "x\nwindow code=4 sum=444 cycles=96 energy=8524800 marked=0\nwindow code=16 sum=666 cycles=144 energy=11508480 marked=1\n"
+    assert post.windows_of(log) == [(4, 444, 96, 8524800, 0), (16, 666, 144, 11508480, 1)]
+
+
+def write_level_shift(folder, lost=None):
+    time = np.arange(0, 40e-6, 0.1e-6)
+    counts = (time // 2e-6).astype(int)
+    shifted_counts = ((time - 0.3e-6) // 2e-6).clip(min=0).astype(int)
+    if lost is not None:
+        shifted_counts = np.where(shifted_counts == lost, lost - 1, shifted_counts)
+    true_words = counts ^ (counts >> 1)
+    shifted_words = shifted_counts ^ (shifted_counts >> 1)
+    columns = [time]
+    columns += [0.40 * ((true_words >> bit) & 1) for bit in range(4)]
+    columns += [1.2 * ((shifted_words >> bit) & 1) for bit in range(4)]
+    names = ["time"] + [f"v(g{bit})" for bit in range(4)] + [f"v(s{bit})" for bit in range(4)]
+    rows = [" ".join(names)] + [" ".join(f"{value:.6e}" for value in row) for row in zip(*columns)]
+    (folder / "level_shift.txt").write_text("\n".join(rows) + "\n")
+    (folder / "run.log").write_text("tile_level = 0.40\nsupply_level = 1.2\n")
+
+
+def test_post_level_shift(tmp_path, monkeypatch, capsys):
+    from wurmep import post
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_level_shift(tmp_path)
+    assert post.main(["post", "level_shift"]) == 0
+    assert "missed_edges = 0" in capsys.readouterr().out
+    write_level_shift(tmp_path, lost=6)
+    assert post.main(["post", "level_shift"]) == 0
+    assert "missed_edges = 1" in capsys.readouterr().out
+    (tmp_path / "level_shift.txt").write_text("time v(g0)\n0 0\n")
+    assert post.main(["post", "level_shift"]) == 1
+
+
+def test_missed_edges_ignores_power_up_words():
+    true = [0] * 6 + [gray(count) for count in range(1, 12) for _ in range(4)]
+    shifted = [15, 15, 11, 3, 0, 0] + [gray(0)] * 2 + true[6:-2]
+    assert measure.missed_edges(true, shifted) == 0
+    # a glitch inside a count adds a spurious word and a repeat of the count
+    spurious = list(shifted)
+    spurious[21] = 9
+    assert measure.missed_edges(true, spurious) == 2

@@ -1,0 +1,53 @@
+# wurmep
+
+wurmep is supply IP for near-threshold accelerator tiles on IHP SG13G2. It is a 2:1 switched-capacitor
+converter that takes a 1.08 to 1.32 V rail (vin) and regulates the tile supply (vdd) between 0.40 and
+0.50 V in 5 mV steps, into a 1 nF tile decap, for loads of 20 to 200 uA. The array always switches at
+16 MHz. We regulate by choosing, in every cycle, how many of its 32 flying-capacitor units take part.
+A ring of standard cells powered from vdd copies the tile's critical path and clocks the tile, and the
+controller ranks setpoints by array input energy per tile cycle, so that a search can settle on the
+cheapest one.
+
+```
+            vin (1.08-1.32 V)                                          vref 0.640 V
+             |                                                            |
+   clk16 -> phase_gen --ph1/ph2--> sc_driver x32 --gates--> sc_array (32 x 2.5 pF) --> vdd --+-- 1 nF decap, tile
+                                      ^ en[31:0]                                             |
+                                      |                          dac (rppd string) --vset--+ |
+   refclk, rst_n, search_en,    +-------------+                                            v v
+   code[4:0], vin_word[8:0] --> | wurmep_ctrl | <--up------------------------------ comparator (StrongARM, PMOS in)
+                                | (SV, clk16) | --dac_code[4:0]--> dac
+                                +-------------+ <--gray[3:0]-- level_shifter x4 <-- replica_counter <-- replica (on vdd) --> tile_clk
+                                  | hold_code[4:0], rank, ranked, window                 (vdd domain)
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Using it
+
+The tools are the machine's: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Verilator (through
+ngspice's `vlnggen` script, for the controller's d_cosim library) and Python 3 with numpy, scipy and
+pytest. The sign-off is `signoff`, a tool this project needs and does not contain. Only its last line
+SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the list in
+`signoff/pending`.
+
+| Command | What it does |
+|---|---|
+| `make typical` | builds the controller and runs the whole circuit with the tile pipeline at the typical corner, printing its figures |
+| `make check` | the test command: builds from source, runs the pytest suite, then `signoff run signoff/wurmep.toml` whole |
+| `make test` | the pytest suite alone |
+
+## Layout of the repository
+
+| Folder | Content |
+|---|---|
+| `spice/` | one leaf block a file, and the top `wurmep.sp` with the controller as a d_cosim instance |
+| `rtl/` | the controller in SystemVerilog and its d_cosim shell |
+| `benches/` | the ngspice benches, the shared bench frame and the tile pipeline that loads the whole bench |
+| `wurmep/` | measurements in Python, and the cycle-level iteration of the regulation loop |
+| `tests/` | pytest cases, with their waveform inputs in `tests/cases/` |
+| `sweeps/` | design sweeps run by hand, with their results in `doc/` |
+| `signoff/` | the sign-off configuration, the copy of the locked limits, and the pending list |
+| `doc/` | the design review, sweep results, run times and design failures |
