@@ -4,7 +4,7 @@ PYTHON ?= python3
 BUILD := build
 RTL := rtl/wurmep_ctrl_cosim.sv rtl/wurmep_ctrl.sv
 
-.PHONY: all rtl test check signoff typical sweeps clean
+.PHONY: all rtl test check signoff typical figures long-config clean
 
 all: rtl
 
@@ -26,8 +26,18 @@ signoff: rtl
 
 check: test signoff
 
-typical: rtl
-	signoff sim signoff/wurmep.toml whole --corner typ
+# the long runs, with the run limits raised in a copy of the configuration
+long-config:
+	$(PYTHON) tools/long_config.py
+
+typical: rtl long-config
+	signoff sim $(BUILD)/long.toml whole --corner typ
+
+figures: rtl long-config
+	signoff sim $(BUILD)/long.toml regulation --corner typ --samples 0 --at vset=0.40,0.45,0.50
+	for bench in load_step startup overhead level_shift counter; do \
+	  signoff sim $(BUILD)/long.toml $$bench --corner typ --samples 0 || exit 1; \
+	done
 
 clean:
 	rm -rf $(BUILD)

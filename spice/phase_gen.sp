@@ -7,7 +7,10 @@
 * Both delays in this block are rppd RCs, because gate delays spread 1.3x from typ to
 * slow_cold while an RC moves only with the resistor's 10 % corners.
 xia clkb clk16 vin vss sg13g2_inv_1
-xrd clkb dlyb vss rppd w=0.5e-6 l=200e-6 b=0   ; 105 kOhm into its own 10 fF end capacitance, 2.8 ns at fast_hot
+xrd clkb dlyb vss rppd w=0.5e-6 l=156e-6 b=0   ; 82 kOhm into its own 8 fF and the 5 fF below, the same RC as before
+* A node held only by the resistor's own capacitance stopped ngspice at ph1 with "timestep too
+* small"; a linear 5 fF of wire load on it cures that.
+xcwd dlyb vss cparasitic c=5f
 xmdp dlys dlyb vin vin sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; 3.3x the NMOS puts the trip near mid-rail, so both edges see the same delay
 xmdn dlys dlyb vss vss sg13_lv_nmos w=0.15u l=2u ng=1 ad=0.05p as=0.05p pd=0.98u ps=0.98u  ; long and narrow, little crowbar on the slow ramp
 xmsp clkdb dlys vin vin sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u  ; minimum inverter, small crowbar on the slow edge
@@ -53,7 +56,8 @@ xcw23 ph2_3 vss cparasitic c=40f
 * comparator clock
 * clk_cmp must land mid-ph2 at typ and no later than 18 ns after clk16 falls at slow_cold.
 * The resistor's own end capacitance is the timing capacitor, which costs less than a MIM.
-xrt clkb timer vss rppd w=0.5e-6 l=720e-6 b=0   ; 375 kOhm and about 34 fF, 13.9 ns after clk16 falls at typ
+xrt clkb timer vss rppd w=0.5e-6 l=669e-6 b=0   ; 349 kOhm with its own 32 fF and the 5 fF below, the same RC as before
+xcwt timer vss cparasitic c=5f
 xmr timer clk16 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; clears the timer in under 1 ns while clk16 is high
 
 xmtp timern timer vin vin sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; trip near mid-rail, so the delay stays 0.69 RC as Vin moves

@@ -21,6 +21,44 @@ cheapest one.
                                   | hold_code[4:0], rank, ranked, window                 (vdd domain)
 ```
 
+## Operation
+
+The comparator samples vdd against vset in the middle of ph2. The controller takes its decision d
+(+1 below, -1 above) at the next rising edge of clk16 and enables N = N_int + d units from the next
+ph1, as a registered thermometer code. N_int carries two fractional bits and moves a quarter unit a
+decision, or half a unit once eight equal decisions have come in a row, which the cycle-level
+iteration in `wurmep/loop.py` chose over the whole unit first planned (see `doc/failures/`). After
+reset the DAC code ramps to its target one code every four clk16 cycles.
+
+After every setpoint change the controller waits at least three REFCLK periods and until the loop
+has settled, then measures a window of eight REFCLK periods whose ends snap to the next move of the
+replica's Gray count. It sums the enabled units (S) and counts replica cycles (N_clk), forms
+E_tot = S (vin_word - 2 (80 + code)) vin_word, and compares the last two windows of different
+setpoints by E_tot[n] N_clk[n+1] against E_tot[n+1] N_clk[n]. A window is marked when it was opened
+by the timeout or when the comparator never reversed inside it, and a marked window ranks behind an
+unmarked one. `rank` is 1 when the newer window was cheaper, and `ranked` rises with the first
+comparison. With search_en high the controller measures the code in use afresh, then runs a
+sign-gradient search in strides of 8, 4, 2 and 1 codes, and afterwards probes the neighbours every
+256 REFCLK periods.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vin, vss | supply | input rail 1.08 to 1.32 V, ground |
+| vin_array | supply | the array's own supply pin, joined to vin outside the block |
+| vdd | output | tile supply, into the tile's 1 nF decap |
+| vref | input | 0.640 V reference for the DAC string |
+| clk16_in | input | 16 MHz clock, vin domain |
+| refclk_in | input | 1 MHz window clock |
+| rst_n_in | input | reset, active low |
+| search_en_in | input | 1 runs the search and then tracking |
+| code0 to code4 | input | setpoint, 0.40 V + 5 mV x code, codes above 20 clamp to 20 |
+| word0 to word8 | input | Vin in 5 mV units, static, clamped to 216 to 264 |
+| tile_clk | output | replica clock, vdd domain |
+| hold0 to hold4 | output | setpoint code in use |
+| rank, ranked, window | output | ranking result, ranking done, window open |
+
 ## Results
 
 RESULTS_TABLE
