@@ -195,3 +195,69 @@ def test_missed_edges_ignores_power_up_words():
     spurious = list(shifted)
     spurious[21] = 9
     assert measure.missed_edges(true, spurious) == 2
+
+
+def write_whole(folder, rank, ranked=1, codes=(4, 16)):
+    """Two windows of 8 us: 1.2 V at 30 uA into the array at 0.42 V, then 40 uA at 0.48 V.
+
+    The replica runs at 10 MHz in the first window and 20 MHz in the second, so the energy per
+    cycle is 1.2 * 30 uA / 10 MHz = 3.6 pJ, then 1.2 * 40 uA / 20 MHz = 2.4 pJ.
+    """
+    time = np.arange(0, 20e-6, 5e-9)
+    first = (time >= 1e-6) & (time < 9e-6)
+    second = (time >= 11e-6) & (time < 19e-6)
+    vdd = np.where(time < 10e-6, 0.42, 0.48)
+    current = np.where(time < 10e-6, 30e-6, 40e-6)
+    frequency = np.where(time < 10e-6, 10e6, 20e6)
+    phase = np.cumsum(frequency) * 5e-9
+    clock = vdd * ((phase % 1) < 0.5)
+    window = 1.2 * (first | second)
+    columns = {
+        "time": time, "v(vdd)": vdd, "i(varray)": current, "v(vin)": np.full_like(time, 1.2),
+        "v(tile_clk)": clock, "v(window)": window, "v(rank)": np.full_like(time, 1.2 * rank),
+        "v(ranked)": np.where(time > 19.5e-6, 1.2 * ranked, 0.0), "v(decap_node)": np.zeros_like(time),
+    }
+    rows = [" ".join(columns)] + [" ".join(f"{columns[name][k]:.9e}" for name in columns) for k in range(len(time))]
+    (folder / "whole.txt").write_text("\n".join(rows) + "\n")
+    log = [
+        "decap = 1e-09", "first_setpoint = 4.2e-01", "second_setpoint = 4.8e-01",
+        f"window code={codes[0]} sum=600 cycles=80 energy=7200000 marked=0",
+        f"window code={codes[1]} sum=800 cycles=160 energy=8000000 marked=0",
+    ]
+    (folder / "run.log").write_text("\n".join(log) + "\n")
+
+
+def whole_figures(folder, monkeypatch, capsys):
+    from wurmep import post
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    code = post.main(["post", "whole"])
+    output = capsys.readouterr().out
+    return code, dict(line.split(" = ") for line in output.splitlines())
+
+
+def test_post_whole_energies_and_rank(tmp_path, monkeypatch, capsys):
+    write_whole(tmp_path, rank=1)
+    code, found = whole_figures(tmp_path, monkeypatch, capsys)
+    assert code == 0
+    assert float(found["energy_first_fj"]) == pytest.approx(3600, rel=0.01)
+    assert float(found["energy_second_fj"]) == pytest.approx(2400, rel=0.01)
+    assert float(found["vdd_error_mv"]) == pytest.approx(0, abs=0.01)
+    assert float(found["controller_ratio"]) == pytest.approx((8000000 * 80) / (7200000 * 160))
+    assert found["rank_ok"] == "1"
+
+
+def test_post_whole_wrong_rank_and_missing_comparison(tmp_path, monkeypatch, capsys):
+    write_whole(tmp_path, rank=0)
+    assert whole_figures(tmp_path, monkeypatch, capsys)[1]["rank_ok"] == "0"
+    write_whole(tmp_path, rank=1, ranked=0)
+    assert whole_figures(tmp_path, monkeypatch, capsys)[1]["rank_ok"] == "0"
+    write_whole(tmp_path, rank=1, codes=(4, 8))
+    assert whole_figures(tmp_path, monkeypatch, capsys)[1]["rank_ok"] == "0"
+
+
+def test_post_whole_truncated_run_fails(tmp_path, monkeypatch, capsys):
+    write_whole(tmp_path, rank=1)
+    lines = (tmp_path / "whole.txt").read_text().splitlines()
+    (tmp_path / "whole.txt").write_text("\n".join(lines[:2500]) + "\n")
+    assert whole_figures(tmp_path, monkeypatch, capsys)[0] == 1
