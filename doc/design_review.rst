@@ -31,7 +31,7 @@ that now covers it. A cover marked *not built yet* belongs to a part that is sti
      - Count in the vdd domain (prescaler by P and a 4-bit Gray counter), shift each bit, snap both
        window ends to counted edges, and measure the replica before sizing the ring.
      - the level_shift bench (replica frequency and lost edges at every corner); the replica sweep
-       recorded in ``doc/replica_frequency.rst``
+       recorded in "Replica frequency and prescaler"
    * - R3
      - A window opened while Vdd was still moving after a setpoint change made 0.48 V look cheaper
        than 0.42 V at low activity.
@@ -70,13 +70,13 @@ that now covers it. A cover marked *not built yet* belongs to a part that is sti
      - risk of time-outs and of CI failing
      - Time a slice of the top before fixing run lengths, keep the replica and the tile pipeline
        small, and cut device count where the function allows.
-     - the recorded timing slice in ``doc/run_time.rst``; CI's wall time
+     - the timing slices in "Run time of the transistor benches"; CI's wall time
    * - R9
      - The drivers' budget did not add up, and S2 and S3 at minimum length need about 140 fF of
        gate each at slow_cold.
      - breaks the efficiency rows
      - A device sweep over length before sizing S2 and S3.
-     - ``doc/device_sweep.rst``; efficiency in the regulation bench
+     - "S2 and S3 device sweep"; efficiency in the regulation bench
    * - R10
      - Three plateaus in 10 us left too little settled signal.
      - risk to mean Vdd and ripple

@@ -33,7 +33,7 @@ typical corner, from reset, with one thread.
 
 Note that these slices ran while up to thirteen other ngspice processes shared the eight cores, so
 they are upper bounds. reltol 2e-3 was dropped again because it stopped with "timestep too small"
-at the first ph1 after a unit was enabled in the regulation bench (``doc/failures/`` has the
+at the first ph1 after a unit was enabled in the regulation bench (the note "Solver stalls at ph1 on the phase generator's RC nodes" has the
 details), while reltol 1e-3 and a 0.5 ns step limit both ran through.
 
 Consequences

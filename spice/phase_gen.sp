@@ -13,6 +13,7 @@ xrd clkb dlyb vss rppd w=0.5e-6 l=156e-6 b=0   ; 82 kOhm into its own 8 fF and t
 xcwd dlyb vss cparasitic c=5f
 xmdp dlys dlyb vin vin sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; 3.3x the NMOS puts the trip near mid-rail, so both edges see the same delay
 xmdn dlys dlyb vss vss sg13_lv_nmos w=0.15u l=2u ng=1 ad=0.05p as=0.05p pd=0.98u ps=0.98u  ; long and narrow, little crowbar on the slow ramp
+xcws dlys vss cparasitic c=2f   ; the trip node needs a linear load too, for the same reason
 xmsp clkdb dlys vin vin sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u  ; minimum inverter, small crowbar on the slow edge
 xmsn clkdb dlys vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
 xis2 clkd clkdb vin vss sg13g2_inv_1
@@ -62,6 +63,7 @@ xmr timer clk16 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.
 
 xmtp timern timer vin vin sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; trip near mid-rail, so the delay stays 0.69 RC as Vin moves
 xmtn timern timer vss vss sg13_lv_nmos w=0.15u l=2u ng=1 ad=0.05p as=0.05p pd=0.98u ps=0.98u  ; long and narrow, little crowbar on the slow ramp
+xcwtn timern vss cparasitic c=2f
 xmcp clk_cmp timern vin vin sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u  ; 20 fF comparator clock input
 xmcn clk_cmp timern vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
 

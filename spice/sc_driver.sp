@@ -1,6 +1,6 @@
 * sc_driver: gate driver of one sc_array unit
 
-* vdd is not used because S2 and S3 need no bootstrapped gate (doc/device_sweep.rst).
+* vdd is not used because S2 and S3 need no bootstrapped gate (S2 and S3 device sweep).
 * The gates are drawn near minimum size instead of using kit cells, because the cells' own
 * capacitance took 0.04 pJ of the 0.10 pJ budget at fast_hot. Every load here is under 15 fF.
 * en is not latched. The controller moves it about 1 ns after clk16 rises, which can be

@@ -27,7 +27,7 @@ The comparator samples vdd against vset in the middle of ph2. The controller tak
 (+1 below, -1 above) at the next rising edge of clk16 and enables N = N_int + d units from the next
 ph1, as a registered thermometer code. N_int carries two fractional bits and moves a quarter unit a
 decision, or half a unit once eight equal decisions have come in a row, which the cycle-level
-iteration in `wurmep/loop.py` chose over the whole unit first planned (see `doc/failures/`). After
+iteration in `wurmep/loop.py` chose over the whole unit first planned (see the failure note "Loop rings after the load step with a whole-unit coarse step"). After
 reset the DAC code ramps to its target one code every four clk16 cycles.
 
 After every setpoint change the controller waits at least three REFCLK periods and until the loop
