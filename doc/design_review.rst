@@ -36,9 +36,10 @@ that now covers it. A cover marked *not built yet* belongs to a part that is sti
      - A window opened while Vdd was still moving after a setpoint change made 0.48 V look cheaper
        than 0.42 V at low activity.
      - breaks the product in use
-     - A window opens only after three REFCLK periods and a settled loop. Start-up ramps the code.
-       The whole bench removes the decap's charge change from its reference energy and prints Vdd
-       minus vset at each window's opening.
+     - A window opens only after three REFCLK periods and a settled loop. Start-up ramps the code,
+       one code every four clk16 cycles (20 mV/us) rather than one a REFCLK period, which would
+       have taken 20 us to reach code 20. The whole bench removes the decap's charge change from
+       its reference energy and prints Vdd minus vset at each window's opening.
      - the whole bench at every corner; the controller's own bench is not built yet
    * - R4
      - A Johnson prescaler without reset has a second ring of states that it never leaves.
@@ -69,7 +70,9 @@ that now covers it. A cover marked *not built yet* belongs to a part that is sti
      - The first estimate of the whole run was 26 min to 2 h, and CI about 165 min.
      - risk of time-outs and of CI failing
      - Time a slice of the top before fixing run lengths, keep the replica and the tile pipeline
-       small, and cut device count where the function allows.
+       small, and cut device count where the function allows (the DAC's select went from 234 to
+       72 devices). The slices still came out at 3 to 4 minutes a simulated microsecond, so the
+       fix did not hold: CI stops the long benches early and their rows stay open.
      - the timing slices in "Run time of the transistor benches"; CI's wall time
    * - R9
      - The drivers' budget did not add up, and S2 and S3 at minimum length need about 140 fF of

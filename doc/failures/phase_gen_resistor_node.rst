@@ -12,7 +12,8 @@ capacitance at all, and the resistor model's capacitance alone did not let Newto
 edge.
 
 **Fix.** Each of the two RC nodes carries an estimated 5 fF of wire load (cparasitic), and the
-resistors are shortened to 156 and 669 um to keep the same delays. The start-up bench that stopped
-at 1.13 us then ran through 1.5 us. The phase generator's block bench gives 3.5 ns of dead time and
-clk_cmp 15.8 ns after clk16 falls at slow_cold (limit 18 ns), and 2.6 ns of dead time with ph1
-2.9 ns after clk16 rises at fast_hot.
+resistors are shortened to 156 and 669 um to keep the same delays. That was not enough: the
+load-step and whole benches still stopped at 0.69 and 1.03 us, just as the starved inverter's
+output (dlys), which had only a gate on it, began to rise. With 2 fF more on that node and on its
+twin in the comparator-clock path, the whole bench that stopped at 1.03 us ran through 1.3 us. A
+reltol of 5e-4 or a 0.2 ns step limit also got past it, but at a higher cost a microsecond.
