@@ -84,3 +84,13 @@ regulation bench keeps its 2 us of settling and 2 us of measurement per plateau.
 bench of the whole top after 4 minutes, which leaves those rows open in the pending list, and
 gives the level shifter's bench an hour. The figures that CI can't reach are made by
 ``make figures`` and ``make typical``, with the run limits raised, and the README names each run.
+
+CI with these limits
+--------------------
+
+``bash .ci/run`` on a fresh clone of the commit "Keep ngspice's trtol for XSPICE circuits, give
+the level shifter bench an hour in CI, record the run times", with an empty HOME, took 3,132 s. Its
+sign-off ended SIGNOFF OPEN: the lock and the planted level-shifter fault passed, the level_shifter
+row was met at all three corners, and the other 22 rows of the specification stood open as listed.
+The slowest items were the level shifter's bench at slow_cold (about 28 minutes, clean and with the
+planted fault) and the 27 regulation runs at 4 minutes each.

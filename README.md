@@ -61,7 +61,28 @@ sign-gradient search in strides of 8, 4, 2 and 1 codes, and afterwards probes th
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the schematic (no part is drawn yet) and from runs made on
+2026-12-19. "Run" names the command; `build/long.toml` is the sign-off configuration with its run
+limits raised (`make long-config`), and every run used the corner's nominal models without
+mismatch unless the row says otherwise. CI runs every bench at every corner and sample but stops
+the benches of the whole top after 4 minutes, so their rows stay open (see `signoff/pending`).
+
+| Row | Limit | Figure | Corner | Run |
+|---|---|---|---|---|
+| level_shifter | 0 lost edges | 0 of 20 counts, replica 5.80 MHz, shifters 0.13 uW | typ | `signoff sim build/long.toml level_shift --corner typ --samples 0` |
+| level_shifter | 0 lost edges | 0 of 22 counts, replica 46.6 MHz, shifters 0.92 uW | fast_hot | the same with `--corner fast_hot` |
+| level_shifter | 0 lost edges | 0 of 18 counts, replica 0.366 MHz, shifters 0.047 uW | slow_cold | the same with `--corner slow_cold` |
+| overhead | at most 12 uW | 9.54 uW, mean vdd 0.4525 V | typ | `signoff sim build/long.toml overhead --corner typ --samples 0` (with `set xtrtol=7`, before trtol was left at 1) |
+| step_undershoot | at most 60 mV | 10.1 mV | typ | `signoff sim build/long.toml load_step --corner typ --samples 0` (with `set xtrtol=7`); the run stopped with "timestep too small" 0.68 us after the step, and the figure was taken from its `load_step.txt` with `wurmep.measure` |
+| step_recovery | at most 3 us | vdd stayed within 15 mV of 0.45 V for the 0.68 us simulated after the step, so no recovery time can be given | typ | the same run |
+| loop_stability, vdd_error_450 at 20 uA | 25 mV, 15 mV | 7.9 mV peak-to-peak, mean -0.48 mV, over the 2 us before the step | typ, 0.45 V | the same run |
+| function_tt, function, rank_high, rank_low | 15 mV, rank agrees | no run has reached its end | typ | `make typical`: the runs stopped with "timestep too small" (see the failure notes) or were not started again after the fixes |
+| vdd_error, ripple, efficiency, loop_stability at every corner and with mismatch | as specified | not run | slow_cold, fast_hot | |
+
+The regulation loop's law was fixed on the cycle-level iteration of the charge balance
+(`wurmep/loop.py`, a model, not the transistors): over the three corners and one or two cycles of
+delay it gives at most 20.9 mV of ripple at 200 uA, 33 mV of undershoot and 1.3 us of recovery for
+the 20 to 100 uA step (`pytest tests/test_loop.py`).
 
 ## Using it
 
