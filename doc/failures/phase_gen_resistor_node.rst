@@ -17,3 +17,9 @@ load-step and whole benches still stopped at 0.69 and 1.03 us, just as the starv
 output (dlys), which had only a gate on it, began to rise. With 2 fF more on that node and on its
 twin in the comparator-clock path, the whole bench that stopped at 1.03 us ran through 1.3 us. A
 reltol of 5e-4 or a 0.2 ns step limit also got past it, but at a higher cost a microsecond.
+
+The timing after both changes was read on the power-stage block bench with 8 units and vdd held at
+0.45 V, a development deck that is not in the repository, on the schematic: 3.9 ns of dead time and
+clk_cmp 17.0 ns after clk16 falls at slow_cold (the comparator needs it by about 18 ns), and 2.9 ns
+of dead time with ph1 3.3 ns after clk16 rises at fast_hot. Stalls of the same kind still stop the
+long runs later on (load_step at 6.28 us, startup at 8.73 us at typ), so this note stays open.
