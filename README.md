@@ -76,7 +76,7 @@ the benches of the whole top after 4 minutes, so their rows stay open (see `sign
 | step_undershoot | at most 60 mV | 10.1 mV | typ | `signoff sim build/long.toml load_step --corner typ --samples 0` (with `set xtrtol=7`); the run stopped with "timestep too small" 0.68 us after the step, and the figure was taken from its `load_step.txt` with `wurmep.measure` |
 | step_recovery | at most 3 us | vdd stayed within 15 mV of 0.45 V for the 0.68 us simulated after the step, so no recovery time can be given | typ | the same run |
 | startup | settle within 20 us | 6.2 us from reset release to within 15 mV of 0.45 V, after an overshoot to 0.538 V at 3 us; vdd then stayed within the band to 8.73 us | typ | `signoff sim build/long.toml startup --corner typ --samples 0`; the run stopped with "timestep too small" at 8.73 us, and the figures were taken from its `startup.txt` with `wurmep.measure` |
-| loop_stability, vdd_error_450 at 20 uA | 25 mV, 15 mV | 7.9 mV peak-to-peak, mean -0.48 mV, over the 2 us before the step | typ, 0.45 V | the same run |
+| loop_stability, vdd_error_450 at 20 uA | 25 mV, 15 mV | 7.9 mV peak-to-peak, mean -0.48 mV, over the 2 us before the step | typ, 0.45 V | the load_step run above |
 | function_tt, function, rank_high, rank_low | 15 mV, rank agrees | no run has reached its end | typ | `make typical`: the runs stopped with "timestep too small" (see the failure notes) or were not started again after the fixes |
 | vdd_error, ripple, efficiency, loop_stability at every corner and with mismatch | as specified | not run | slow_cold, fast_hot | |
 
