@@ -72,13 +72,17 @@ the benches of the whole top after 4 minutes, so their rows stay open (see `sign
 | level_shifter | 0 lost edges | 0 of 20 counts, replica 5.80 MHz, shifters 0.13 uW | typ | `signoff sim build/long.toml level_shift --corner typ --samples 0` |
 | level_shifter | 0 lost edges | 0 of 22 counts, replica 46.6 MHz, shifters 0.92 uW | fast_hot | the same with `--corner fast_hot` |
 | level_shifter | 0 lost edges | 0 of 18 counts, replica 0.366 MHz, shifters 0.047 uW | slow_cold | the same with `--corner slow_cold` |
+| vdd_error_450 | within 15 mV | -0.48 mV at 20 uA, -1.07 mV at 150 uA, -1.92 mV at 200 uA (worst -1.92 mV) | typ, 0.45 V | `signoff sim build/long.toml regulation --corner typ --samples 0 --at vset=0.45` (about 95 min) |
+| ripple | at most 25 mV | 8.9 mV peak-to-peak at 200 uA | typ, 0.45 V | the same run |
+| efficiency, efficiency_typ | at least 52 %, stretch 62 % | 63.6 % at 150 uA (67.3 uW out of 105.8 uW) | typ, 0.45 V | the same run |
+| loop_stability | at most 25 mV | 3.1 mV peak-to-peak at 20 uA | typ, 0.45 V | the same run |
 | overhead | at most 12 uW | 9.54 uW, mean vdd 0.4525 V | typ | `signoff sim build/long.toml overhead --corner typ --samples 0` (with `set xtrtol=7`, before trtol was left at 1) |
 | step_undershoot | at most 60 mV | 10.1 mV | typ | `signoff sim build/long.toml load_step --corner typ --samples 0` (with `set xtrtol=7`); the run stopped with "timestep too small" 0.68 us after the step, and the figure was taken from its `load_step.txt` with `wurmep.measure` |
 | step_recovery | at most 3 us | vdd stayed within 15 mV of 0.45 V for the 0.68 us simulated after the step, so no recovery time can be given | typ | the same run |
 | startup | settle within 20 us | 6.2 us from reset release to within 15 mV of 0.45 V, after an overshoot to 0.538 V at 3 us; vdd then stayed within the band to 8.73 us | typ | `signoff sim build/long.toml startup --corner typ --samples 0`; the run stopped with "timestep too small" at 8.73 us, and the figures were taken from its `startup.txt` with `wurmep.measure` |
 | loop_stability, vdd_error_450 at 20 uA | 25 mV, 15 mV | 7.9 mV peak-to-peak, mean -0.48 mV, over the 2 us before the step | typ, 0.45 V | the load_step run above |
 | function_tt, function, rank_high, rank_low | 15 mV, rank agrees | no run has reached its end | typ | `make typical`: the runs stopped with "timestep too small" (see the failure notes) or were not started again after the fixes |
-| vdd_error, ripple, efficiency, loop_stability at every corner and with mismatch | as specified | not run | slow_cold, fast_hot | |
+| vdd_error, ripple, efficiency, loop_stability at 0.40 and 0.50 V, at the other corners and with mismatch | as specified | not run | | |
 
 The regulation loop's law was fixed on the cycle-level iteration of the charge balance
 (`wurmep/loop.py`, a model, not the transistors): over the three corners and one or two cycles of
