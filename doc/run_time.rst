@@ -44,7 +44,7 @@ test it had, at a higher cost a microsecond that has not been timed on an idle m
 Consequences
 ------------
 
-At 3 to 5 minutes a simulated microsecond the benches need:
+At 3 to 7 minutes a simulated microsecond the benches need:
 
 .. list-table::
    :header-rows: 1
@@ -56,7 +56,7 @@ At 3 to 5 minutes a simulated microsecond the benches need:
    * - regulation
      - 12.6 to 13.6 us
      - 27
-     - 40 to 70 min
+     - about 95 min at typ and 0.45 V with trtol 1, measured
    * - whole
      - 25 us
      - 6
