@@ -53,5 +53,5 @@ xwurmep vin vin_array 0 vdd vref clk16_in refclk_in rst_n_in search_in
 .ic v(xwurmep.xreplica.n1)=0
 
 .model wurmep_ctrl_model d_cosim simulation="$ROOT/build/rtl/wurmep_ctrl_cosim.so"
-* rshunt keeps the floating plates of disabled units from stalling Newton
+* rshunt lets the operating point converge at slow_cold, where the disabled units float
 .options method=gear reltol=1e-3 abstol=1e-11 vntol=1e-6 rshunt=1e12
