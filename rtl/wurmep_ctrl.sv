@@ -7,7 +7,9 @@
 // units (S) and counting replica cycles (N_clk), and ranks the last two
 // setpoints by E_tot = S * (Vin - 2 Vdd) * Vin without dividing. With search_en
 // set, a sign-gradient search moves the setpoint to the cheapest code and then
-// tracks it by probing the neighbours.
+// tracks it by probing the neighbours. At reset release one decision against
+// code 0 picks the start: from below 0.40 V the code ramps and N_int stays under
+// a ceiling until the loop first reverses, from above it the DAC takes the target.
 module wurmep_ctrl #(
     parameter int PRESCALE = 2
 ) (
@@ -35,6 +37,8 @@ module wurmep_ctrl #(
   localparam int SettleTimeout = 8;
   localparam int WindowPeriods = 8;
   localparam int TrackPeriods = 256;
+  localparam int StartCeiling = 32;
+  localparam int CeilingRun = 16;
 
   // reset synchroniser
   logic [1:0] reset_sync;
@@ -80,8 +84,33 @@ module wurmep_ctrl #(
       else vin_in <= vin_word;
     end
 
-  // regulation: N = N_int + d
+  // start decision
+  // The first cycle out of reset reads a decision that the comparator took after
+  // the synchroniser released, against code 0, which the DAC has held since reset.
+  logic starting;
+  always_ff @(posedge clk16 or negedge reset_n)
+    if (!reset_n) starting <= 1'b1;
+    else starting <= 1'b0;
+
+  // start-up ceiling on N_int, lifted at the first reversal or after a long run at it
+  logic       ceiling_on;
+  logic [3:0] ceiling_run;
   logic [7:0] n_int;
+  always_ff @(posedge clk16 or negedge reset_n)
+    if (!reset_n) begin
+      ceiling_on  <= 1'b1;
+      ceiling_run <= '0;
+    end else if (starting) begin
+      ceiling_on <= up;
+    end else if (ceiling_on) begin
+      if (!up) ceiling_on <= 1'b0;
+      else if (n_int == 8'(StartCeiling)) begin
+        if (ceiling_run == 4'(CeilingRun - 1)) ceiling_on <= 1'b0;
+        ceiling_run <= ceiling_run + 4'd1;
+      end
+    end
+
+  // regulation: N = N_int + d
   logic [3:0] run;
   logic       last_up;
   logic [5:0] units;
@@ -91,7 +120,8 @@ module wurmep_ctrl #(
   wire       coarse_next = run_next >= 4'(CoarseRun);
   wire [7:0] step = coarse_next ? 8'd2 : 8'd1;
   wire [8:0] raised = {1'b0, n_int} + {1'b0, step};
-  wire [7:0] n_int_next = up ? ((raised > 9'(Quarters)) ? 8'(Quarters) : raised[7:0])
+  wire [8:0] limit = ceiling_on ? 9'(StartCeiling) : 9'(Quarters);
+  wire [7:0] n_int_next = up ? ((raised > limit) ? limit[7:0] : raised[7:0])
                              : ((n_int < step) ? 8'd0 : n_int - step);
   wire [6:0] whole = {1'b0, n_int_next[7:2]};
   wire [6:0] units_sum = up ? whole + 7'd1 : ((whole == 0) ? 7'd0 : whole - 7'd1);
@@ -142,22 +172,25 @@ module wurmep_ctrl #(
   // setpoint and soft start
   logic [4:0] search_code;
   logic       search_active;
-  logic       ramp_done;
+  logic       ramp_on;
   logic [1:0] ramp_tick;
   wire  [4:0] target = search_active ? search_code : code_in;
   wire        ramp_step = ramp_tick == 2'd3;
-  wire        setpoint_change = ramp_done ? (target != dac_code)
-                                          : (ramp_step && target != dac_code);
+  wire        setpoint_change = !starting && (ramp_on ? (ramp_step && target != dac_code)
+                                                      : (target != dac_code));
 
   // soft start: one code every four cycles (20 mV/us), slow enough for N_int to follow
+  // code_in is still at its reset value in the start cycle, so the DAC holds code 0 there.
   always_ff @(posedge clk16 or negedge reset_n)
     if (!reset_n) begin
       dac_code  <= '0;
-      ramp_done <= 1'b0;
+      ramp_on   <= 1'b0;
       ramp_tick <= '0;
-    end else if (!ramp_done) begin
+    end else if (starting) begin
+      ramp_on <= up;
+    end else if (ramp_on) begin
       ramp_tick <= ramp_tick + 2'd1;
-      if (target == dac_code) ramp_done <= 1'b1;
+      if (target == dac_code) ramp_on <= 1'b0;
       else if (ramp_step) dac_code <= (target > dac_code) ? dac_code + 5'd1 : dac_code - 5'd1;
     end else begin
       dac_code <= target;

@@ -2,7 +2,8 @@
 
 * The controller is one d_cosim instance (model wurmep_ctrl_model, defined by the
 * deck because it names the compiled RTL under $ROOT). Its vectors list the most
-* significant bit first.
+* significant bit first. The outputs come as the 13 status bits and then en[31:0],
+* two ports because the Verilator shim misreads any port wider than 32 bits.
 .subckt wurmep vin vin_array vss vdd vref clk16_in refclk_in rst_n_in search_en_in
 + code0 code1 code2 code3 code4
 + word0 word1 word2 word3 word4 word5 word6 word7 word8
@@ -24,71 +25,29 @@ aadc [clk16 rst_n_in refclk_in search_en_in up
 acontrol [d_clk d_rst_n d_refclk d_search d_up d_code4 d_code3 d_code2 d_code1 d_code0
 + d_word8 d_word7 d_word6 d_word5 d_word4 d_word3 d_word2 d_word1 d_word0
 + d_gray3 d_gray2 d_gray1 d_gray0]
-+ [d_en31 d_en30 d_en29 d_en28 d_en27 d_en26 d_en25 d_en24
++ [d_dac4 d_dac3 d_dac2 d_dac1 d_dac0 d_hold4 d_hold3 d_hold2 d_hold1 d_hold0
++ d_rank d_ranked d_window
++ d_en31 d_en30 d_en29 d_en28 d_en27 d_en26 d_en25 d_en24
 + d_en23 d_en22 d_en21 d_en20 d_en19 d_en18 d_en17 d_en16
 + d_en15 d_en14 d_en13 d_en12 d_en11 d_en10 d_en9 d_en8
-+ d_en7 d_en6 d_en5 d_en4 d_en3 d_en2 d_en1 d_en0
-+ d_dac4 d_dac3 d_dac2 d_dac1 d_dac0 d_hold4 d_hold3 d_hold2 d_hold1 d_hold0
-+ d_rank d_ranked d_window] wurmep_ctrl_model
++ d_en7 d_en6 d_en5 d_en4 d_en3 d_en2 d_en1 d_en0] wurmep_ctrl_model
 
-* controller outputs: bridge, then a kit buffer as the synthesised logic would drive
+* controller outputs, with the edges of the synthesised controller's output cells
 adac [d_en0 d_en1 d_en2 d_en3 d_en4 d_en5 d_en6 d_en7
 + d_en8 d_en9 d_en10 d_en11 d_en12 d_en13 d_en14 d_en15
 + d_en16 d_en17 d_en18 d_en19 d_en20 d_en21 d_en22 d_en23
 + d_en24 d_en25 d_en26 d_en27 d_en28 d_en29 d_en30 d_en31
 + d_dac0 d_dac1 d_dac2 d_dac3 d_dac4]
-+ [en_d0 en_d1 en_d2 en_d3 en_d4 en_d5 en_d6 en_d7
-+ en_d8 en_d9 en_d10 en_d11 en_d12 en_d13 en_d14 en_d15
-+ en_d16 en_d17 en_d18 en_d19 en_d20 en_d21 en_d22 en_d23
-+ en_d24 en_d25 en_d26 en_d27 en_d28 en_d29 en_d30 en_d31
-+ dac_d0 dac_d1 dac_d2 dac_d3 dac_d4] wurmep_out_bridge
++ [en0 en1 en2 en3 en4 en5 en6 en7
++ en8 en9 en10 en11 en12 en13 en14 en15
++ en16 en17 en18 en19 en20 en21 en22 en23
++ en24 en25 en26 en27 en28 en29 en30 en31
++ dac0 dac1 dac2 dac3 dac4] wurmep_out_bridge
 .model wurmep_out_bridge dac_bridge(out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n)
 
 aflags [d_hold0 d_hold1 d_hold2 d_hold3 d_hold4 d_rank d_ranked d_window]
 + [hold0 hold1 hold2 hold3 hold4 rank ranked window] wurmep_flag_bridge
 .model wurmep_flag_bridge dac_bridge(out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n)
-
-
-* output buffers
-* A bridge drives them, not the blocks, because its ideal ramp straight into the
-* drivers stalled the solver at ph1.
-xbuf_en0 en0 en_d0 vin vss sg13g2_buf_1
-xbuf_en1 en1 en_d1 vin vss sg13g2_buf_1
-xbuf_en2 en2 en_d2 vin vss sg13g2_buf_1
-xbuf_en3 en3 en_d3 vin vss sg13g2_buf_1
-xbuf_en4 en4 en_d4 vin vss sg13g2_buf_1
-xbuf_en5 en5 en_d5 vin vss sg13g2_buf_1
-xbuf_en6 en6 en_d6 vin vss sg13g2_buf_1
-xbuf_en7 en7 en_d7 vin vss sg13g2_buf_1
-xbuf_en8 en8 en_d8 vin vss sg13g2_buf_1
-xbuf_en9 en9 en_d9 vin vss sg13g2_buf_1
-xbuf_en10 en10 en_d10 vin vss sg13g2_buf_1
-xbuf_en11 en11 en_d11 vin vss sg13g2_buf_1
-xbuf_en12 en12 en_d12 vin vss sg13g2_buf_1
-xbuf_en13 en13 en_d13 vin vss sg13g2_buf_1
-xbuf_en14 en14 en_d14 vin vss sg13g2_buf_1
-xbuf_en15 en15 en_d15 vin vss sg13g2_buf_1
-xbuf_en16 en16 en_d16 vin vss sg13g2_buf_1
-xbuf_en17 en17 en_d17 vin vss sg13g2_buf_1
-xbuf_en18 en18 en_d18 vin vss sg13g2_buf_1
-xbuf_en19 en19 en_d19 vin vss sg13g2_buf_1
-xbuf_en20 en20 en_d20 vin vss sg13g2_buf_1
-xbuf_en21 en21 en_d21 vin vss sg13g2_buf_1
-xbuf_en22 en22 en_d22 vin vss sg13g2_buf_1
-xbuf_en23 en23 en_d23 vin vss sg13g2_buf_1
-xbuf_en24 en24 en_d24 vin vss sg13g2_buf_1
-xbuf_en25 en25 en_d25 vin vss sg13g2_buf_1
-xbuf_en26 en26 en_d26 vin vss sg13g2_buf_1
-xbuf_en27 en27 en_d27 vin vss sg13g2_buf_1
-xbuf_en28 en28 en_d28 vin vss sg13g2_buf_1
-xbuf_en29 en29 en_d29 vin vss sg13g2_buf_1
-xbuf_en30 en30 en_d30 vin vss sg13g2_buf_1
-xbuf_en31 en31 en_d31 vin vss sg13g2_buf_1
-xbuf_dac0 dac0 dac_d0 vin vss sg13g2_buf_1
-xbuf_dac1 dac1 dac_d1 vin vss sg13g2_buf_1
-xbuf_dac2 dac2 dac_d2 vin vss sg13g2_buf_1
-xbuf_dac3 dac3 dac_d3 vin vss sg13g2_buf_1
-xbuf_dac4 dac4 dac_d4 vin vss sg13g2_buf_1
 
 * phases and comparator clock
 xphase clk16 en0 en8 en16 en24 ph1_0 ph2_0 ph1_1 ph2_1 ph1_2 ph2_2 ph1_3 ph2_3 clk_cmp vin vss phase_gen

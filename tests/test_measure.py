@@ -197,11 +197,32 @@ def test_missed_edges_ignores_power_up_words():
     assert measure.missed_edges(true, spurious) == 2
 
 
-def write_whole(folder, rank, ranked=1, codes=(4, 16)):
+def clk16_and_enables(time, stray_unit=None, stray_cycles=()):
+    """clk16 at 1.2 V and 32 enables that take a new thermometer code at each rising edge.
+
+    Cycle c enables (7 c) mod 33 units. For 10 ns after the edge every other unit is high, which
+    only a read near the edge sees, and stray_unit is forced high through the cycles listed.
+    """
+    clock = 1.2 * ((time * 16e6) % 1 < 0.5)
+    cycle = np.floor(time * 16e6).astype(int)
+    units = (7 * cycle) % 33
+    settling = (time * 16e6) % 1 < 10e-9 * 16e6
+    enables = {}
+    for unit in range(32):
+        level = unit < units
+        level = np.where(settling, unit % 2 == 1, level)
+        if unit == stray_unit:
+            level = level | np.isin(cycle, stray_cycles)
+        enables[f"v(xwurmep.en{unit})"] = 1.2 * level
+    return clock, enables
+
+
+def write_whole(folder, rank, ranked=1, codes=(4, 16), cycles=(80, 160), stray_unit=None, stray_cycles=()):
     """Two windows of 8 us: 1.2 V at 30 uA into the array at 0.42 V, then 40 uA at 0.48 V.
 
     The replica runs at 10 MHz in the first window and 20 MHz in the second, so the energy per
-    cycle is 1.2 * 30 uA / 10 MHz = 3.6 pJ, then 1.2 * 40 uA / 20 MHz = 2.4 pJ.
+    cycle is 1.2 * 30 uA / 10 MHz = 3.6 pJ, then 1.2 * 40 uA / 20 MHz = 2.4 pJ, and the windows
+    hold 80 and 160 replica cycles.
     """
     time = np.arange(0, 20e-6, 5e-9)
     first = (time >= 1e-6) & (time < 9e-6)
@@ -212,17 +233,19 @@ def write_whole(folder, rank, ranked=1, codes=(4, 16)):
     phase = np.cumsum(frequency) * 5e-9
     clock = vdd * ((phase % 1) < 0.5)
     window = 1.2 * (first | second)
+    clk16, enables = clk16_and_enables(time, stray_unit, stray_cycles)
     columns = {
         "time": time, "v(vdd)": vdd, "i(varray)": current, "v(vin)": np.full_like(time, 1.2),
         "v(tile_clk)": clock, "v(window)": window, "v(rank)": np.full_like(time, 1.2 * rank),
         "v(ranked)": np.where(time > 19.5e-6, 1.2 * ranked, 0.0), "v(decap_node)": np.zeros_like(time),
+        "v(clk16_in)": clk16, **enables,
     }
     rows = [" ".join(columns)] + [" ".join(f"{columns[name][k]:.9e}" for name in columns) for k in range(len(time))]
     (folder / "whole.txt").write_text("\n".join(rows) + "\n")
     log = [
         "decap = 1e-09", "first_setpoint = 4.2e-01", "second_setpoint = 4.8e-01",
-        f"window code={codes[0]} sum=600 cycles=80 energy=7200000 marked=0",
-        f"window code={codes[1]} sum=800 cycles=160 energy=8000000 marked=0",
+        f"window code={codes[0]} sum=600 cycles={cycles[0]} energy=7200000 marked=0",
+        f"window code={codes[1]} sum=800 cycles={cycles[1]} energy=8000000 marked=0",
     ]
     (folder / "run.log").write_text("\n".join(log) + "\n")
 
@@ -260,4 +283,72 @@ def test_post_whole_truncated_run_fails(tmp_path, monkeypatch, capsys):
     write_whole(tmp_path, rank=1)
     lines = (tmp_path / "whole.txt").read_text().splitlines()
     (tmp_path / "whole.txt").write_text("\n".join(lines[:2500]) + "\n")
+    assert whole_figures(tmp_path, monkeypatch, capsys)[0] == 1
+
+
+def test_post_whole_counts_replica_cycles(tmp_path, monkeypatch, capsys):
+    write_whole(tmp_path, rank=1)
+    code, found = whole_figures(tmp_path, monkeypatch, capsys)
+    assert code == 0
+    assert [int(found[f"cycles_counted_{label}"]) for label in ("first", "second")] == [80, 160]
+    assert [int(found[f"cycles_controller_{label}"]) for label in ("first", "second")] == [80, 160]
+    # within P = 2 of the waveform passes, beyond it fails
+    write_whole(tmp_path, rank=1, cycles=(82, 158))
+    assert whole_figures(tmp_path, monkeypatch, capsys)[0] == 0
+    write_whole(tmp_path, rank=1, cycles=(83, 160))
+    assert whole_figures(tmp_path, monkeypatch, capsys)[0] == 1
+    # a controller that takes the prescaler for half what the circuit divides by
+    write_whole(tmp_path, rank=1, cycles=(40, 80))
+    code, found = whole_figures(tmp_path, monkeypatch, capsys)
+    assert code == 1
+    assert found["cycles_controller_second"] == "80" and found["cycles_counted_second"] == "160"
+
+
+def test_thermometer_errors_known_cycles():
+    time = np.arange(0, 20e-6, 5e-9)
+    clock, enables = clk16_and_enables(time)
+    levels = list(enables.values())
+    assert measure.thermometer_errors(time, clock, levels, 1.2) == 0
+    # unit 24 high above a low unit in cycles 5, 40, 41 and 200; in cycle 4 it is high anyway
+    clock, enables = clk16_and_enables(time, stray_unit=24, stray_cycles=[4, 5, 40, 41, 200])
+    assert measure.thermometer_errors(time, clock, list(enables.values()), 1.2) == 4
+    # read at the falling edges, mid-cycle falls on the rising edges, where the enables move
+    assert measure.thermometer_errors(time, 1.2 - clock, levels, 1.2) > 100
+    # an enable at half the supply is no level at all
+    levels[0] = np.full_like(time, 0.6)
+    assert measure.thermometer_errors(time, clock, levels, 1.2) == len(measure.mid_cycles(time, clock, 0.6))
+
+
+def test_thermometer_errors_order_of_units():
+    time = np.arange(0, 20e-6, 5e-9)
+    clock, enables = clk16_and_enables(time)
+    # the same levels with unit 0 taken as the top unit
+    levels = list(enables.values())[::-1]
+    cycles = np.floor(measure.mid_cycles(time, clock, 0.6) * 16e6).astype(int)
+    partial = np.count_nonzero(((7 * cycles) % 33 > 0) & ((7 * cycles) % 33 < 32))
+    assert measure.thermometer_errors(time, clock, levels, 1.2) == partial
+
+
+def test_thermometer_errors_needs_input():
+    time = np.arange(0, 1e-6, 5e-9)
+    clock, enables = clk16_and_enables(time)
+    levels = list(enables.values())
+    with pytest.raises(MeasureError):
+        measure.thermometer_errors(time[:10], clock[:10], [value[:10] for value in levels], 1.2)
+    with pytest.raises(MeasureError):
+        measure.thermometer_errors(time, clock, [levels[0][:-1]] + levels[1:], 1.2)
+    with pytest.raises(MeasureError):
+        measure.thermometer_errors(time, clock, [], 1.2)
+
+
+def test_post_whole_enables(tmp_path, monkeypatch, capsys):
+    write_whole(tmp_path, rank=1)
+    code, found = whole_figures(tmp_path, monkeypatch, capsys)
+    assert code == 0 and found["enable_errors"] == "0"
+    write_whole(tmp_path, rank=1, stray_unit=29, stray_cycles=[10, 11, 12])
+    code, found = whole_figures(tmp_path, monkeypatch, capsys)
+    assert code == 1 and found["enable_errors"] == "3"
+    # an enable missing from the waveform file
+    text = (tmp_path / "whole.txt").read_text().replace("v(xwurmep.en31)", "v(xwurmep.en99)", 1)
+    (tmp_path / "whole.txt").write_text(text)
     assert whole_figures(tmp_path, monkeypatch, capsys)[0] == 1

@@ -120,6 +120,33 @@ def rising_edges(time, value, threshold, start=None, stop=None):
     return crossings
 
 
+def mid_cycles(time, clock, threshold):
+    """Instants halfway between consecutive rising clock edges, one for each whole cycle."""
+    edges = rising_edges(time, clock, threshold)
+    if len(edges) < 2:
+        raise MeasureError(f"{len(edges)} rising clock edges, no whole cycle to read")
+    return (edges[:-1] + edges[1:]) / 2
+
+
+def thermometer_errors(time, clock, enables, supply):
+    """Clock cycles in which the enables, read at mid-cycle, are not a thermometer code.
+
+    enables[k] is the enable of unit k. A cycle is wrong when some enable is high
+    while one below it is low, or when any enable sits between 30 % and 70 % of
+    supply at the read.
+    """
+    if len(enables) < 2:
+        raise MeasureError(f"{len(enables)} enables, a thermometer code needs two or more")
+    if any(len(value) != len(time) for value in enables):
+        raise MeasureError("an enable has a different length from the time axis")
+    instants = mid_cycles(time, clock, supply / 2)
+    levels = np.array([np.interp(instants, time, value) for value in enables])
+    undefined = np.any((levels > 0.3 * supply) & (levels < 0.7 * supply), axis=0)
+    high = levels > supply / 2
+    gap_below = np.any(high[1:] & ~high[:-1], axis=0)
+    return int(np.count_nonzero(undefined | gap_below))
+
+
 def energy_per_cycle(time, vin, array_current, vdd, tile_clk, start, stop, decap, threshold):
     """Array input energy per replica cycle, with the decap's charge change removed.
 

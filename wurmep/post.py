@@ -98,8 +98,10 @@ def counter(folder, found, instances=16):
     return {"illegal_steps": illegal, "fewest_counts": shortest}
 
 
-def whole(folder, found, log):
-    names = ["v(vdd)", "i(varray)", "v(vin)", "v(tile_clk)", "v(window)", "v(rank)", "v(ranked)", "v(decap_node)"]
+def whole(folder, found, log, prescale=2):
+    enables = [f"v(xwurmep.en{unit})" for unit in range(32)]
+    names = ["v(vdd)", "i(varray)", "v(vin)", "v(tile_clk)", "v(window)", "v(rank)", "v(ranked)", "v(decap_node)",
+             "v(clk16_in)", *enables]
     data = measure.read_wrdata(folder / "whole.txt", names)
     time = data["time"]
     supply = float(np.median(data["v(vin)"]))
@@ -116,6 +118,7 @@ def whole(folder, found, log):
     results = {}
     energies = []
     errors = []
+    counted = []
     for index, (start, stop, vset) in enumerate(zip(opens[:2], closes[:2], setpoints)):
         label = ("first", "second")[index]
         errors.append((measure.mean(time, vdd, start, stop) - vset) * 1000)
@@ -124,6 +127,7 @@ def whole(folder, found, log):
                                           data["v(tile_clk)"], start, stop, decap, vset / 2)
         energies.append(energy)
         results[f"energy_{label}_fj"] = energy * 1e15
+        counted.append(len(measure.rising_edges(time, data["v(tile_clk)"], vset / 2, start, stop)))
     results["vdd_error_mv"] = max(errors, key=abs)
     results["energy_ratio"] = energies[1] / energies[0]
 
@@ -140,6 +144,28 @@ def whole(folder, found, log):
     compared_both = codes[:2] == [round((vset - 0.40) / 0.005) for vset in setpoints]
     results["rank"] = rank
     results["rank_ok"] = measure.rank_ok(energies[0], energies[1], rank, ranked and compared_both)
+
+    # N_clk against the replica edges in the same window
+    # The window's ends snap to Gray moves read two clk16 cycles late, so the two counts
+    # may differ by up to the prescaler's division.
+    problems = []
+    for label, entry, edges in zip(("first", "second"), (first, second), counted):
+        results[f"cycles_controller_{label}"] = entry[2]
+        results[f"cycles_counted_{label}"] = edges
+        if abs(entry[2] - edges) > prescale:
+            problems.append(f"the controller counted {entry[2]} replica cycles in the {label} window, "
+                            f"the waveform {edges}")
+
+    # enables at the drivers
+    enable_errors = measure.thermometer_errors(time, data["v(clk16_in)"], [data[name] for name in enables], supply)
+    results["enable_errors"] = enable_errors
+    if enable_errors:
+        problems.append(f"in {enable_errors} clk16 cycles the enables were not a thermometer code")
+
+    if problems:
+        for name, value in results.items():
+            print(measure.format_figure(name, float(value)))
+        raise MeasureError(", and ".join(problems))
     return results
 
 
