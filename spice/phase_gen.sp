@@ -7,16 +7,15 @@
 * Both delays in this block are rppd RCs, because gate delays spread 1.3x from typ to
 * slow_cold while an RC moves only with the resistor's 10 % corners.
 xia clkb clk16 vin vss sg13g2_inv_1
-xrd clkb dlyb vss rppd w=0.5e-6 l=156e-6 b=0   ; 82 kOhm into its own 8 fF and the 5 fF below, the same RC as before
-* A node held only by the resistor's own capacitance stopped ngspice at ph1 with "timestep too
-* small"; a linear 5 fF of wire load on it cures that.
+xrd clkb dlyb vss rppd w=0.5e-6 l=250e-6 b=0   ; 131 kOhm into its own 13 fF and the 5 fF below, 1.9 ns of dead time at fast_hot
 xcwd dlyb vss cparasitic c=5f
-xmdp dlys dlyb vin vin sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; 3.3x the NMOS puts the trip near mid-rail, so both edges see the same delay
-xmdn dlys dlyb vss vss sg13_lv_nmos w=0.15u l=2u ng=1 ad=0.05p as=0.05p pd=0.98u ps=0.98u  ; long and narrow, little crowbar on the slow ramp
-xcws dlys vss cparasitic c=2f   ; the trip node needs a linear load too, for the same reason
-xmsp clkdb dlys vin vin sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u  ; minimum inverter, small crowbar on the slow edge
-xmsn clkdb dlys vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
-xis2 clkd clkdb vin vss sg13g2_inv_1
+* The trip stages are short-channel inverters on purpose. A long starved trip has so much gain
+* that its output stays flat until the ramp is at mid-rail and then fires the whole ph1 chain
+* inside one long time step, which the solver could not recover from. The crowbar of a short
+* inverter on a 1 ns ramp costs about 0.3 uW.
+xmdp clkd dlyb vin vin sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u  ; 1.7x the NMOS, trip near mid-rail
+xmdn clkd dlyb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
+xcwc clkd vss cparasitic c=2f
 
 * ph1 needs clk16 and its delayed copy high, ph2 needs both low
 xn1 ph1n clk16 clkd vin vss sg13g2_nand2_1
@@ -57,12 +56,12 @@ xcw23 ph2_3 vss cparasitic c=40f
 * comparator clock
 * clk_cmp must land mid-ph2 at typ and no later than 18 ns after clk16 falls at slow_cold.
 * The resistor's own end capacitance is the timing capacitor, which costs less than a MIM.
-xrt clkb timer vss rppd w=0.5e-6 l=669e-6 b=0   ; 349 kOhm with its own 32 fF and the 5 fF below, the same RC as before
+xrt clkb timer vss rppd w=0.5e-6 l=800e-6 b=0   ; 417 kOhm with its own 38 fF and the 5 fF below
 xcwt timer vss cparasitic c=5f
 xmr timer clk16 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; clears the timer in under 1 ns while clk16 is high
 
-xmtp timern timer vin vin sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; trip near mid-rail, so the delay stays 0.69 RC as Vin moves
-xmtn timern timer vss vss sg13_lv_nmos w=0.15u l=2u ng=1 ad=0.05p as=0.05p pd=0.98u ps=0.98u  ; long and narrow, little crowbar on the slow ramp
+xmtp timern timer vin vin sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u  ; short trip stage as in the dead time, near mid-rail
+xmtn timern timer vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
 xcwtn timern vss cparasitic c=2f
 xmcp clk_cmp timern vin vin sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u  ; 20 fF comparator clock input
 xmcn clk_cmp timern vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u

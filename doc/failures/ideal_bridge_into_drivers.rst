@@ -14,3 +14,9 @@ after each bridge.
 **Fix.** Each enable and DAC bit now passes through an sg13g2_buf_1 on vin after its bridge, as the
 synthesised controller's own output cells would. It costs 148 devices but the slice ran through 1.5
 us, and ran faster than without the buffers.
+
+**Later.** The stalls were the ones of the failure note "Solver stalls where a slow, high-gain trip
+fires the ph1 chain", which a buffer only moved. Once that was mended, the 37 buffers went again,
+because every device costs time in every iteration: the bridges drive the drivers and the DAC with
+0.2 ns edges, as the controller's output cells would. The whole bench then ran 3 us at typ and at
+slow_cold without a stall.

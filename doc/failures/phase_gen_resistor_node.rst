@@ -22,4 +22,6 @@ The timing after both changes was read on the power-stage block bench with 8 uni
 0.45 V, a development deck that is not in the repository, on the schematic: 3.9 ns of dead time and
 clk_cmp 17.0 ns after clk16 falls at slow_cold (the comparator needs it by about 18 ns), and 2.9 ns
 of dead time with ph1 3.3 ns after clk16 rises at fast_hot. Stalls of the same kind still stop the
-long runs later on (load_step at 6.28 us, startup at 8.73 us at typ), so this note stays open.
+long runs later on (load_step at 6.28 us, startup at 8.73 us at typ). Their cause was the
+slow, high-gain trip after these nodes, and the failure note "Solver stalls where a slow, high-gain
+trip fires the ph1 chain" carries it on.
