@@ -1,5 +1,5 @@
 * common bench frame around the wurmep top: supplies, clocks, static words, tile decap
-* The deck sets code, code_after, code_time, search_time, search_level and the loads.
+* The deck sets code, code_after, code_time, search_time, search_level, vdd_start and the loads.
 
 .param word = 'floor(vdd / 0.005 + 0.5)'
 .param vin_source_r = 0.05
@@ -52,6 +52,11 @@ xwurmep vin vin_array 0 vdd vref clk16_in refclk_in rst_n_in search_in
 * the ring would otherwise rest at its balanced operating point
 .ic v(xwurmep.xreplica.n1)=0
 
+* start as after a long reset: the comparator's hold caps tracked vdd and vset at code 0,
+* otherwise their operating-point charge kicks vset by up to 70 mV at the first track
+.ic v(vdd)={vdd_start} v(xwurmep.vset)=0.40
+.ic v(xwurmep.xcomp.gp)={vdd_start} v(xwurmep.xcomp.gm)=0.40
+
 .model wurmep_ctrl_model d_cosim simulation="$ROOT/build/rtl/wurmep_ctrl_cosim.so"
 * rshunt lets the operating point converge at slow_cold, where the disabled units float
-.options method=gear reltol=1e-3 abstol=1e-11 vntol=1e-6 rshunt=1e12
+.options method=gear reltol=2e-3 abstol=1e-10 vntol=1e-5 rshunt=1e12

@@ -2,12 +2,12 @@ wurmep start-up from Vdd = 0 to 0.45 V
 
 .param code = 'floor((vset - 0.40) / 0.005 + 0.5)'
 .param search_time = 1 search_level = 0 code_after = code code_time = 1
+.param vdd_start = 0
 .param tstop = 12u
 .include benches/frame.inc
 
 iload vdd 0 20u
 
-.ic v(vdd)=0
 .save v(vdd) v(tile_clk)
 .tran 1n {tstop}
 

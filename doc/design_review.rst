@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit work by reviewers who had no part in it. They worked concrete
 cases through it by hand and with small cycle-level iterations, and a second reading of the plan added
-three cases. The table keeps each failing case, how bad it was, what we changed and the test or run
+three cases. A review of the plan's changes after the first cut added four more (C1 to C4). The table keeps each failing case, how bad it was, what we changed and the test or run
 that now covers it. A cover marked *not built yet* belongs to a part that is still in the pending list.
 
 .. list-table::
@@ -109,3 +109,40 @@ that now covers it. A cover marked *not built yet* belongs to a part that is sti
      - The array is to be drawn, extracted and simulated in a configuration of kind analog. Until it
        is, those rows stand in the pending list.
      - not built yet (drawn array)
+   * - C1
+     - At slow_cold and 0.42 V the replica runs at 0.66 MHz, so with a prescaler by 4 the Gray count
+       moves every 6.1 us, each window waits up to 6.1 us at each end, and the whole run needs 40 to
+       50 us, over the cap of 45 minutes a run.
+     - the function and rank rows time out at slow_cold
+     - The prescaler divides by 2. The whole bench moves the code 17.5 us into the run at slow_cold
+       (12.5 us elsewhere) so that a first window whose ends each wait two replica periods still
+       closes before the move, and runs 29 us there (24 us elsewhere).
+     - the counter bench (every start state, P = 2); the level_shift bench at every corner; the whole
+       bench at slow_cold in CI
+   * - C2
+     - The runs of the whole top add up to about 450 simulated microseconds, and at the first cut's
+       cost CI needs about 150 minutes on 8 cores. A stock latch per unit for the enable retiming
+       would add 44 % to every iteration.
+     - CI cannot finish
+     - Integration settings chosen against a tight reference, run lengths cut to what each row
+       needs, the direct start, the slow-trip stall removed from phase_gen (failure note "Solver
+       stalls where a slow, high-gain trip fires the ph1 chain"), and the controller's output
+       buffers dropped. The retiming latch is not built yet.
+     - ``make speed`` and its table in "Run time of the transistor benches"; CI's wall time
+   * - C3
+     - A soft start that first searches for the code nearest vdd cannot work under load, because a
+       reset at 0.50 V and 200 uA lets vdd fall through 0.40 V in 0.55 us.
+     - the start-up change does nothing it claimed
+     - At reset release one comparison against code 0 chooses between the ramp and a direct start
+       at the target. The benches that start from .ic at their setpoint take the direct start, and
+       the bench frame starts the comparator's hold caps and vset as after a long reset.
+     - the regulation, load_step, overhead and whole benches (direct start); the controller's own
+       bench with reset release above and below 0.40 V is not built yet
+   * - C4
+     - A start-up ceiling on N_int lifted only at the first reversal either locks up at slow_cold
+       under 200 uA (8 units hold vdd at 0.386 V) or never acts at typ and fast_hot under 20 uA.
+     - start-up locks up, or the overshoot stays
+     - A ceiling of 8 units (32 quarters) on N_int during the ramp, lifted at the first reversal or
+       after 16 consecutive +1 decisions at the ceiling.
+     - the startup bench at every corner; the four starts of the loop iteration and the slow_cold
+       start at 200 uA are not built yet
