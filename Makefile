@@ -4,7 +4,7 @@ PYTHON ?= python3
 BUILD := build
 RTL := rtl/wurmep_ctrl_cosim.sv rtl/wurmep_ctrl.sv
 
-.PHONY: all rtl test check signoff typical figures long-config clean
+.PHONY: all rtl test check signoff typical figures long-config speed accuracy clean
 
 all: rtl
 
@@ -38,6 +38,14 @@ figures: rtl long-config
 	for bench in load_step startup overhead level_shift counter; do \
 	  signoff sim $(BUILD)/long.toml $$bench --corner typ --samples 0 || exit 1; \
 	done
+
+# Cost of a 1 us slice of the whole bench with the first cut's and the current integration
+# settings, and the power stage's figures against tight settings. CORNERS=typ runs one corner.
+speed: rtl
+	$(PYTHON) tools/slice_runs.py speed $(CORNERS)
+
+accuracy:
+	$(PYTHON) tools/slice_runs.py accuracy $(CORNERS)
 
 clean:
 	rm -rf $(BUILD)
