@@ -1,18 +1,21 @@
 Replica Gray count through the level shifters, vdd domain at vtile
 
-.options method=gear reltol=1e-3 rshunt=1e12
+* abstol as in the bench frame. The tie cells' inner nodes carry only leakage, and at slow_cold
+* with the default 1 pA Newton stalled on the replica's tie-low output.
+.options method=gear reltol=1e-3 abstol=1e-11 rshunt=1e12
 
-* 16 Gray counts, all four bits both ways, take 64 replica cycles at 0.40 V: about 175 us at
-* slow_cold (0.37 MHz, after a start of about 6 us), 11 us at typ and 1.3 us at fast_hot. The corner
-* is known here only by its Vin.
-.param tstop={vdd < 1.14 ? 200u : (vdd < 1.26 ? 14u : 2u)}
+* run length and step by corner
+* The corner is known here only by its Vin. ring_period is the replica's period at 0.40 V (2.73 us at
+* slow_cold, 172 ns at typ, 20.6 ns at fast_hot). 16 Gray counts, all four bits both ways, take 32
+* replica cycles, and 36 leave room for the shifters' lag and for a ring a few percent slower.
+.param ring_period={vdd < 1.14 ? 2.73u : (vdd < 1.26 ? 172n : 20.6n)}
+.param tstop={36 * ring_period}
+* tile_clk falls in about 3 % of a period at every corner, so this keeps four steps on each edge
+.param tmax={ring_period / 160}
 
-* supplies
-vtile_source tile_source 0 pwl(0 0 100n {vtile})
-rtile tile_source vtile_node 10
-ctile vtile_node 0 1n
-vin_source vin_source 0 {vdd}
-rin vin_source vin 1
+* supplies, both at their level from the start
+vtile_source vtile_node 0 {vtile}
+vin_source vin 0 {vdd}
 
 * replica, counter and shifters
 xrep tile_clk vtile_node 0 replica
@@ -28,10 +31,21 @@ xload1 y1 s1 vin 0 sg13g2_inv_1
 xload2 y2 s2 vin 0 sg13g2_inv_1
 xload3 y3 s3 vin 0 sg13g2_inv_1
 
-.tran 1n {tstop}
+* running start
+* The ring starts with its falling edge on n1 (n1 = n2 = high, n3 = low), so it skips the slow
+* escape from its balanced point. The counter starts at word 0 with tile_clk low, so every slave
+* latch is set on its output and on its storage node, and the open masters follow their inputs.
+.ic v(xrep.n1)={vtile} v(xrep.n2)={vtile} v(xrep.n3)=0
+.ic v(xcount.stage)=0 v(xcount.xprescale.net5)=0
+.ic v(g0)=0 v(xcount.xgray0.net5)=0
+.ic v(g1)=0 v(xcount.xgray1.net5)=0
+.ic v(g2)=0 v(xcount.xgray2.net5)=0
+.ic v(g3)=0 v(xcount.xgray3.net5)=0
+
+.tran {tmax} {tstop} 0 {tmax}
 .save v(tile_clk) v(g0) v(g1) v(g2) v(g3) v(s0) v(s1) v(s2) v(s3) i(vin_source)
 
-* replica frequency over ten periods after start-up, which is slow at slow_cold
+* replica frequency over ten periods
 .meas tran tstart when v(tile_clk)={vtile/2} rise=20
 .meas tran tend when v(tile_clk)={vtile/2} rise=30
 .meas tran freq_mhz param='10/(tend-tstart)/1e6'
@@ -46,6 +60,7 @@ xload3 y3 s3 vin 0 sg13g2_inv_1
 set wr_singlescale
 set wr_vecnames
 run
+rusage all
 wrdata level_shift.txt v(g0) v(g1) v(g2) v(g3) v(s0) v(s1) v(s2) v(s3)
 * leave here, or batch mode runs the netlist's .tran a second time
 quit

@@ -50,13 +50,23 @@ there is low in deep subthreshold.
 Choice of P
 -----------
 
-We use P = 4, a 2-bit Johnson prescaler in front of the Gray counter. The controller needs
-fewer than 8 counts per clk16 read, so the replica must stay below P x 128 MHz. At fast_hot
-and 0.50 V the ring runs at 135 MHz, which is 2.1 counts per read with P = 4 and would be
-4.2 with P = 2. P = 2 would fit as well, but it doubles the toggle rate of the Gray
-register and the four level shifters, and the shifters' energy per edge at 1.32 V takes
-them over their fast_hot budget. The price of P = 4 is the window snap at slow_cold, which
-can add up to four replica periods (about 11 us at 0.40 V) to a window.
+We use P = 2, a single toggling flop in front of the Gray counter. The controller reads the
+Gray count every clk16 cycle (62.5 ns) and needs fewer than 8 counts a read, so the replica
+must stay below P x 128 MHz, which is 256 MHz with P = 2. At fast_hot and 0.50 V the ring
+runs at 135 MHz, or 4.2 counts a read, so nearly a factor of 2 is left.
+
+P also sets how often the count moves, and the controller opens and closes its windows on
+counted edges. At slow_cold and 0.42 V the ring runs at 0.66 MHz. With P = 4 the count would
+move only every 6.1 us, so a window could wait up to 6.1 us to open and stretch to 12.1 us,
+which made the whole-top run at slow_cold too long for CI. With P = 2 the count moves every
+3.0 us there, and every 5.5 us at 0.40 V.
+
+The price is twice the toggle rate in the Gray register and the four level shifters, about
+2 uW more at fast_hot and 0.50 V. For scale, ``signoff sim signoff/wurmep.toml level_shift
+--corner fast_hot --samples 0`` gives 1.60 uW for the four shifters with P = 2 and the
+replica at 48.5 MHz (vdd at 0.40 V). At the same energy per edge, 135 MHz would take about
+4.5 uW with P = 2 against 2.2 uW with P = 4. The same command gives 0.264 uW at typ and
+0.074 uW at slow_cold.
 
 Timing margin
 -------------

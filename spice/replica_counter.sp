@@ -1,12 +1,12 @@
-* Replica cycle counter: divide-by-4 prescaler and 4-bit Gray counter, on vdd
+* Replica cycle counter: divide-by-2 prescaler and 4-bit Gray counter, on vdd
 .subckt replica_counter clk g0 g1 g2 g3 vdd vss
 * reset pins held high, every flop state counts on
 xtie reset_off vdd vss sg13g2_tiehi
 
-* prescaler, 2-bit Johnson counter whose four states all lie on its cycle
-xprescale0 stage0 clk stage1_n reset_off vdd vss sg13g2_dfrbpq_1
-xprescale1 stage1 clk stage0 reset_off vdd vss sg13g2_dfrbpq_1
-xtwist stage1_n stage1 vdd vss sg13g2_inv_1
+* prescaler, one toggling flop whose two states both lie on its cycle
+* drive 1 throughout, because no net inside drives more than five cell inputs
+xprescale stage clk stage_n reset_off vdd vss sg13g2_dfrbpq_1
+xinvert stage_n stage vdd vss sg13g2_inv_1
 
 * parity of the Gray word
 xparity01 x01 g0 g1 vdd vss sg13g2_xor2_1
@@ -27,8 +27,8 @@ xnext2 d2 g2 t2_n vdd vss sg13g2_xnor2_1
 xnext3 d3 g3 t3_n vdd vss sg13g2_xnor2_1
 
 * Gray register
-xgray0 g0 stage1 d0 reset_off vdd vss sg13g2_dfrbpq_1
-xgray1 g1 stage1 d1 reset_off vdd vss sg13g2_dfrbpq_1
-xgray2 g2 stage1 d2 reset_off vdd vss sg13g2_dfrbpq_1
-xgray3 g3 stage1 d3 reset_off vdd vss sg13g2_dfrbpq_1
+xgray0 g0 stage d0 reset_off vdd vss sg13g2_dfrbpq_1
+xgray1 g1 stage d1 reset_off vdd vss sg13g2_dfrbpq_1
+xgray2 g2 stage d2 reset_off vdd vss sg13g2_dfrbpq_1
+xgray3 g3 stage d3 reset_off vdd vss sg13g2_dfrbpq_1
 .ends

@@ -3,61 +3,76 @@
 from pathlib import Path
 
 STATES = 16
-PRESCALE = 4
+PRESCALE = 2
+COUNTS = 16
 SUPPLY = 0.45
-PERIOD_NS = 200
-CYCLES = 2 * STATES * PRESCALE + 4
+
+# replica period at 0.45 V by corner, from the replica frequency table
+RING_PERIOD = {"slow_cold": "633n", "typ": "62.1n", "fast_hot": "11.7n"}
+
+# P rises a count and one more where the prescaler starts high. The last count lands about 0.8
+# of a period after its rise, more than a period before the end of the run.
+CYCLES = COUNTS * PRESCALE + 1
 
 
 def level(bit):
-    return SUPPLY if bit else 0
+    return "{vcount}" if bit else "0"
 
 
 def lines():
     yield "wurmep replica counter started from every Gray state (written by tools/make_counter_bench.py)"
     yield ""
-    yield "* One instance for each Gray word, and the prescaler started in state index mod 4, so every"
+    yield "* One instance for each Gray word, and the prescaler started in state index mod 2, so every"
     yield "* state of both registers is a start state. The two registers only meet at the prescaler's"
     yield "* output clock, so their joint start states need not all be run. The counter runs on 0.45 V"
-    yield "* at every corner, so {vdd} is not used."
-    yield ".options method=gear reltol=1e-3 rshunt=1e12"
-    yield f".param vcount={SUPPLY} period={PERIOD_NS}n"
+    yield "* at every corner, and {vdd} only names the corner."
+    yield "* abstol as in the level_shift bench, because the tie cell's inner nodes carry only leakage"
+    yield ".options method=gear reltol=1e-3 abstol=1e-11 rshunt=1e12"
+    yield ""
+    yield "* clock 1.1 times faster than the replica at 0.45 V, as in the tile pipeline's timing check"
+    slow, typ, fast = RING_PERIOD["slow_cold"], RING_PERIOD["typ"], RING_PERIOD["fast_hot"]
+    yield f".param vcount={SUPPLY}"
+    yield f".param ring_period={{vdd < 1.14 ? {slow} : (vdd < 1.26 ? {typ} : {fast})}}"
+    yield ".param period={ring_period / 1.1}"
+    yield f".param tstop={{(0.5 + {CYCLES}) * period}}"
+    yield "* flop outputs switch in about a 30th of a period, and larger steps cost as many iterations"
+    yield ".param tmax={period / 40}"
     yield ""
     yield "* supply"
-    yield "vsupply supply 0 {vcount}"
-    yield "rsupply supply vcount 1"
-    yield "cdecap vcount 0 100p"
+    yield "vsupply vcount 0 {vcount}"
     yield ""
     yield "* clock, one buffer for every instance"
-    yield "vclock clock_source 0 pulse(0 {vcount} 50n 2n 2n {period/2-2n} {period})"
-    yield "rclock clock_source clock_in 1k"
+    yield "vclock clock_in 0 pulse(0 {vcount} {period/2} {period/20} {period/20} {period*0.45} {period})"
     yield "xclock clk clock_in vcount 0 sg13g2_buf_16"
     yield ""
     yield "* counters"
     for index in range(STATES):
         yield f"xcount{index} clk g0_{index} g1_{index} g2_{index} g3_{index} vcount 0 replica_counter"
     yield ""
-    yield "* start states, on each flop's output and its slave latch"
+    yield "* start states, on one storage node of each flop"
+    yield "* clk starts low, so every prescaler slave holds its state on net5. Where the prescaler starts"
+    yield "* high the Gray register's clock is high, so its slaves are open and the state is held on the"
+    yield "* masters' net4 instead. One node a flop keeps the operating point short, because on each of"
+    yield "* its iterations ngspice walks every node of the circuit for each .ic node."
     for index in range(STATES):
         word = index ^ (index >> 1)
         prescale = index % PRESCALE
-        for bit in range(4):
-            value = level((word >> bit) & 1)
-            yield f".ic v(g{bit}_{index})={value} v(xcount{index}.xgray{bit}.net5)={value}"
-        for stage in range(2):
-            value = level((prescale >> stage) & 1)
-            yield (f".ic v(xcount{index}.stage{stage})={value} "
-                   f"v(xcount{index}.xprescale{stage}.net5)={value}")
+        node = "net4" if prescale else "net5"
+        values = [f"v(xcount{index}.xgray{bit}.{node})={level((word >> bit) & 1)}" for bit in range(4)]
+        values.append(f"v(xcount{index}.xprescale.net5)={level(prescale)}")
+        yield ".ic " + " ".join(values)
     yield ""
-    yield f".tran 1n {CYCLES * PERIOD_NS + 50}n"
+    yield ".tran {tmax} {tstop} 0 {tmax}"
     names = " ".join(f"v(g{bit}_{index})" for index in range(STATES) for bit in range(4))
     yield f".save {names}"
     yield ".meas tran supply_level param='vcount'"
+    yield ".meas tran clock_mhz param='1/period/1e6'"
     yield ""
     yield ".control"
     yield "set wr_singlescale"
     yield "set wr_vecnames"
     yield "run"
+    yield "rusage all"
     yield f"wrdata counter.txt {names}"
     yield "* leave here, or batch mode runs the netlist's .tran a second time"
     yield "quit"
