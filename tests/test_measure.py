@@ -352,3 +352,104 @@ def test_post_whole_enables(tmp_path, monkeypatch, capsys):
     text = (tmp_path / "whole.txt").read_text().replace("v(xwurmep.en31)", "v(xwurmep.en99)", 1)
     (tmp_path / "whole.txt").write_text(text)
     assert whole_figures(tmp_path, monkeypatch, capsys)[0] == 1
+
+
+def counts_from(start, counts=16):
+    return [start + cycle for cycle in range(counts + 1)]
+
+
+def write_counter(folder, changed=None):
+    """16 counters on 0.45 V taking a new count each 1 us from 0.5 us, with edges of 40 ns.
+
+    Instance k steps through the counts of changed[k] where given, else k, k + 1, ... on to
+    16 counts, and holds its last word to the end of the run. Both bits of a two-bit change
+    ramp together, so they cross the thresholds on the same sample.
+    """
+    changed = changed or {}
+    time = np.arange(1750) * 10e-9
+    columns = {"time": time}
+    for index in range(16):
+        words = [gray(count % 16) for count in changed.get(index, counts_from(index))]
+        knots = [0.0]
+        for step in range(1, len(words)):
+            knots += [(step - 0.5) * 1e-6, (step - 0.5) * 1e-6 + 40e-9]
+        for bit in range(4):
+            levels = [(words[0] >> bit) & 1]
+            for step in range(1, len(words)):
+                levels += [(words[step - 1] >> bit) & 1, (words[step] >> bit) & 1]
+            columns[f"v(g{bit}_{index})"] = 0.45 * np.interp(time, knots, levels)
+    rows = [" ".join(columns)] + [" ".join(f"{columns[name][k]:.6e}" for name in columns) for k in range(len(time))]
+    (folder / "counter.txt").write_text("\n".join(rows) + "\n")
+
+
+def test_post_counter_legal_counts(tmp_path):
+    from wurmep import post
+
+    write_counter(tmp_path)
+    assert post.counter(tmp_path, {"supply_level": 0.45}) == {"illegal_steps": 0, "fewest_counts": 16}
+
+
+def test_post_counter_two_illegal_steps(tmp_path):
+    from wurmep import post
+
+    # instance 3 skips count 8, a two-bit change; instance 12 steps back from count 22 to 21
+    skipped = [count + (count >= 8) for count in counts_from(3)]
+    back = [count - 2 * (count >= 23) for count in counts_from(12)]
+    write_counter(tmp_path, {3: skipped, 12: back})
+    assert post.counter(tmp_path, {"supply_level": 0.45}) == {"illegal_steps": 2, "fewest_counts": 16}
+
+
+def test_post_counter_short_count_fails(tmp_path):
+    from wurmep import post
+
+    write_counter(tmp_path, {7: counts_from(7, counts=15)})
+    with pytest.raises(MeasureError, match="only 15 times"):
+        post.counter(tmp_path, {"supply_level": 0.45})
+
+
+@pytest.mark.parametrize("index", [0, 9])
+def test_post_counter_wrong_start_fails(tmp_path, index):
+    from wurmep import post
+
+    # sixteen legal counts from the next instance's word
+    write_counter(tmp_path, {index: counts_from(index + 1)})
+    with pytest.raises(MeasureError, match=f"instance {index} "):
+        post.counter(tmp_path, {"supply_level": 0.45})
+
+
+def cut_mid_line(lines):
+    return lines[:800] + [lines[800][:100]]
+
+
+def drop_instance(lines):
+    return [" ".join(line.split()[:-4]) for line in lines]
+
+
+def drop_fields(lines):
+    return lines[:1] + [" ".join(line.split()[:-4]) for line in lines[1:]]
+
+
+def cut_half_way(lines):
+    return lines[:900]
+
+
+@pytest.mark.parametrize(
+    "damage, reason",
+    [
+        (None, "no such file"),
+        (cut_mid_line, "8 fields, expected 65"),
+        (drop_instance, "no column v\\(g0_15\\)"),
+        (drop_fields, "61 fields, expected 65"),
+        # whole lines to 9 us, so the counts run short
+        (cut_half_way, "only 9 times"),
+    ],
+)
+def test_post_counter_bad_files_fail(tmp_path, damage, reason):
+    from wurmep import post
+
+    if damage is not None:
+        write_counter(tmp_path)
+        lines = (tmp_path / "counter.txt").read_text().splitlines()
+        (tmp_path / "counter.txt").write_text("\n".join(damage(lines)) + "\n")
+    with pytest.raises(MeasureError, match=reason):
+        post.counter(tmp_path, {"supply_level": 0.45})
