@@ -58,5 +58,7 @@ xwurmep vin vin_array 0 vdd vref clk16_in refclk_in rst_n_in search_in
 .ic v(xwurmep.xcomp.gp)={vdd_start} v(xwurmep.xcomp.gm)=0.40
 
 .model wurmep_ctrl_model d_cosim simulation="$ROOT/build/rtl/wurmep_ctrl_cosim.so"
-* rshunt lets the operating point converge at slow_cold, where the disabled units float
+* rshunt lets the operating point converge at slow_cold, where the disabled units float.
+* trtol stays at 1, as ngspice sets it for a deck with XSPICE devices: with 7 the whole top still
+* stalls where the dead-time trip fires the ph1 chain ("Run time of the transistor benches").
 .options method=gear reltol=2e-3 abstol=1e-10 vntol=1e-5 rshunt=1e12

@@ -138,11 +138,18 @@ rtile decap_node 0 0.2
 iload vdd 0 {load}
 
 .ic v(vdd)=0.45
-.save v(vdd) i(varray)
+* array charge, integrated by the simulator's own method rather than by .meas over the saved points,
+* which misses part of each ph1 spike
+fcharge 0 charge_node varray 1
+ccharge charge_node 0 1
+rcharge charge_node 0 1e15
+
+.save v(vdd) i(varray) v(charge_node)
 .tran 1n 3u
 
 * 32 clk16 cycles after 1 us of settling
-.meas tran charge integ i(varray) from=1u to=3u
-.meas tran charge_pc param='charge / 32 * 1e12'
+.meas tran charge_start find v(charge_node) at=1u
+.meas tran charge_end find v(charge_node) at=3u
+.meas tran charge_pc param='(charge_end - charge_start) / 32 * 1e12'
 .meas tran vdd_mean avg v(vdd) from=1u to=3u
 .end

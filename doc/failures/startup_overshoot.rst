@@ -11,6 +11,9 @@ from 0 to 0.40 V the comparator says "below" in every cycle, so after eight deci
 half a unit a cycle and is far above the load when vdd crosses the setpoint. With N at 0 the decap
 then only discharges at the load current, 20 mV/us.
 
-**Fix.** Not made yet. Holding N_int below a start-up ceiling until the first reversal, or
-ramping with the comparator until vdd first reaches 0.40 V, are the candidates. The controller's
-bench, which is not built yet, must hold this case.
+**Fix.** At reset release one decision against code 0 now chooses the start, and on the ramp N_int
+is held under 8 units until the first reversal or until 16 decisions in a row have asked for more
+(finding C4). The controller's logic was exercised by a throwaway Icarus testbench (ceiling at 32
+quarters, lifted after exactly 16 decisions at it or at the first reversal), but the startup bench
+has not been run on transistors with it yet, so the overshoot with the fix is not known. The
+controller's own bench, which is not built yet, must hold this case.
