@@ -141,15 +141,15 @@ iload vdd 0 {load}
 * array charge, integrated by the simulator's own method rather than by .meas over the saved points,
 * which misses part of each ph1 spike
 fcharge 0 charge_node varray 1
-ccharge charge_node 0 1
-rcharge charge_node 0 1e15
+ccharge charge_node 0 1n
+.ic v(charge_node)=0
 
 .save v(vdd) i(varray) v(charge_node)
 .tran 1n 3u
 
-* 32 clk16 cycles after 1 us of settling
-.meas tran charge_start find v(charge_node) at=1u
-.meas tran charge_end find v(charge_node) at=3u
-.meas tran charge_pc param='(charge_end - charge_start) / 32 * 1e12'
-.meas tran vdd_mean avg v(vdd) from=1u to=3u
+* 32 clk16 cycles after about 1 us of settling; 1 nF holds 1 V for each nC
+.meas tran charge_start find v(charge_node) at=0.95u
+.meas tran charge_end find v(charge_node) at=2.95u
+.meas tran charge_pc param='(charge_end - charge_start) * 1e-9 / 32 * 1e12'
+.meas tran vdd_mean avg v(vdd) from=0.95u to=2.95u
 .end
