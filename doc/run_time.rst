@@ -1,96 +1,151 @@
 Run time of the transistor benches
 ==================================
 
-Every bench simulates the whole top with its 32 units, drivers, phase generator, comparator, DAC,
-replica path and the controller through d_cosim, about 1,300 PSP devices. Each Newton iteration
-evaluates all of them, so the run time is set by the number of time points and iterations. The
-array's switching every half cycle sets a floor of about 60 points a clk16 cycle, and the points
-bunch within 3 ns of each clk16 edge.
+Every bench of the whole top simulates the 32 units, their drivers, the phase generator, the
+comparator, the DAC, the replica path and the controller through d_cosim, about 1,300 PSP devices
+after the controller's 37 output buffers were dropped. Each Newton iteration evaluates all of them,
+so a run costs its time points times its iterations a point times about 10 ms.
 
-Timing slices
--------------
+Integration settings
+--------------------
 
-The slices ran the whole-bench deck (tile pipeline included) at the typical corner from reset with
-``ngspice -b`` and one thread.
+The benches use gear with reltol 2e-3, abstol 1e-10 and vntol 1e-5 (``benches/frame.inc``), and
+keep trtol at 1, which ngspice chooses itself for a deck with XSPICE devices. The first cut used
+reltol 1e-3, abstol 1e-11 and vntol 1e-6 with the same trtol.
 
-.. list-table::
+A trtol of 7 (``set xtrtol=7``) halves the time points, but with it the whole bench still stopped
+with "timestep too small" within 0.4 to 1.6 us at every corner, each time where the dead-time trip
+of phase_gen fires the ph1 chain. The failure note "Solver stalls where a slow, high-gain trip fires
+the ph1 chain" gives the mechanism and the change made to phase_gen. With trtol 1 the whole bench
+ran 3 us at typ (10,875 points, 61,133 iterations) and at slow_cold (10,165 points) without a stop.
+These 3 us runs were hand-made copies of signoff's run folders, one thread each, with up to nine
+runs sharing the eight cores, and took 14 to 16 minutes.
+
+Accuracy
+--------
+
+``make accuracy`` runs ``benches/power_stage.sp`` (phase_gen, drivers and array with the first 13
+units enabled, 150 uA, no controller) with the benches' settings and with a reference (gear, reltol
+1e-4, abstol 1e-11, vntol 1e-6, trtol 1), and compares the array input charge per clk16 cycle and the
+mean vdd over 2 us.
+
+.. list-table:: power stage at typ, 150 uA, 13 units
    :header-rows: 1
 
-   * - Slice
-     - Settings
-     - Simulated
+   * - Settings
      - Wall time
-     - Accepted points
-   * - ``y4``
-     - gear, reltol 1e-3, abstol 1e-11, vntol 1e-6, rshunt 1e12, trtol 7 (``set xtrtol=7``)
-     - 1.5 us
-     - 324 s
-     - 2,813 (553 rejected)
-   * - ``y4r``
-     - the same with reltol 2e-3
-     - 1.5 us
-     - 173 s
-     - not recorded
+     - Points
+     - Iterations
+     - Charge per cycle
+     - Mean vdd
+   * - reference
+     - 1,511 s
+     - 24,472
+     - 111,662
+     - 5.02540 pC
+     - 0.52668 V
+   * - benches'
+     - 638 s
+     - 10,472
+     - 51,044
+     - 5.02585 pC (+0.009 %)
+     - 0.52669 V (+0.006 mV)
 
-These ran while up to thirteen other ngspice processes shared the eight cores, so they are upper
-bounds. The slice at fast_hot that the plan asked for was not timed on its own.
+This is ``python3 tools/slice_runs.py accuracy typ`` (what ``make accuracy CORNERS=typ`` runs), with
+up to ten runs on the eight cores. The charge is integrated by the simulator itself, into 1 nF
+through a current-controlled source. An earlier version of the bench integrated the saved current
+with .meas instead, which missed part of each ph1 spike and gave -0.93 % for the same pair of runs.
+The comparison at slow_cold and fast_hot was not run on the final bench: its first attempt failed on
+a measure that read past the end of the run, and there was no time left for a second one.
 
-With trtol 7 the benches stopped with "timestep too small" a few ns after a clk16 edge at
-different cycles, and the fixes in the phase generator (the failure note "Solver stalls at ph1 on
-the phase generator's RC nodes") only moved the failure. The benches now keep ngspice's own
-choice of trtol 1 for a circuit with XSPICE devices, which passed the failing point in the one
-test it had, at a higher cost a microsecond that has not been timed on an idle machine.
+Speed
+-----
 
-Consequences
-------------
+``make speed`` runs the same 1 us slice of the whole bench from reset (activity 1) with the first
+cut's settings and with the benches' settings, one run after the other.
 
-At 3 to 7 minutes a simulated microsecond the benches need:
+.. list-table:: 1 us of the whole bench from reset, activity 1
+   :header-rows: 1
+
+   * - Corner
+     - Settings
+     - Wall time
+     - Points
+     - Iterations
+     - Old over new
+   * - typ
+     - first cut's
+     - 394 s
+     - 3,731
+     - 19,878
+     -
+   * - typ
+     - benches'
+     - 341 s
+     - 2,943
+     - 15,878
+     - 1.16
+   * - slow_cold
+     - first cut's
+     - 354 s
+     - 3,089
+     - 15,774
+     -
+   * - slow_cold
+     - benches'
+     - 373 s
+     - 2,446
+     - 12,343
+     - 0.95
+   * - fast_hot
+     - first cut's
+     - 580 s
+     - 5,719
+     - 31,713
+     -
+   * - fast_hot
+     - benches'
+     - 433 s
+     - 4,452
+     - 25,576
+     - 1.34
+
+These are ``python3 tools/slice_runs.py speed typ`` and the same for slow_cold and fast_hot (what
+``make speed`` runs), with six to ten other runs on the eight cores, so the wall times carry a
+20 % spread of their own and only the points and iterations compare cleanly. Both settings ran on
+the circuit of this commit. The first cut's own slice took 6,558 points and 27,500 iterations at
+typ, 6,065 points at slow_cold and 9,271 at fast_hot, so most of the gain came from the circuit
+(the trips in phase_gen and 148 fewer devices): 2.2 to 2.5 times fewer points and 1.7 times fewer
+iterations at typ. The settings add about 20 % fewer iterations. The goal of six times the first
+cut's speed is not met, because trtol must stay at 1 while the stall above is open.
+
+Cost of CI
+----------
+
+Runs of signoff's configuration with the run limits raised (``make long-config``), with up to ten
+runs on the eight cores:
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Simulated
-     - Runs at every corner and sample
-     - Estimated wall time of one run
-   * - regulation
-     - 12.6 to 13.6 us
-     - 27
-     - about 95 min at typ and 0.45 V with trtol 1, measured
-   * - whole
-     - 25 us
-     - 6
-     - 75 to 125 min
-   * - load_step
-     - 6.6 us
-     - 3
-     - 20 to 35 min
-   * - startup
-     - 12 us
-     - 3
-     - 36 to 60 min
-   * - overhead
-     - 8 us
-     - 1
-     - 25 to 40 min
-   * - level_shift
-     - 2 to 200 us of the replica path alone
-     - 3
-     - 2 min at fast_hot, 6 min at typ, 28 min at slow_cold
+     - Wall time of one run
+   * - overhead, typ
+     - 4.8 us
+     - 18 min
+   * - load_step, typ, slow_cold, fast_hot
+     - 5.8 us
+     - 26, 25 and 44 min
+   * - regulation, typ, 0.45 V
+     - 12.3 us
+     - 65 min
+   * - whole, typ
+     - 24 us
+     - stopped with "timestep too small" at 7.67 us (activity 0) after 39 min; activity 1 stopped by
+       hand after 80 min, short of its end
 
-This is far over the plan's budget of 90 minutes for CI and 60 minutes for any one run. The whole
-bench cannot be shortened without shortening the window of eight REFCLK periods, and the
-regulation bench keeps its 2 us of settling and 2 us of measurement per plateau. CI stops every
-bench of the whole top after 4 minutes, which leaves those rows open in the pending list, and
-gives the level shifter's bench an hour. The figures that CI can't reach are made by
-``make figures`` and ``make typical``, with the run limits raised, and the README names each run.
-
-CI with these limits
---------------------
-
-``bash .ci/run`` on a fresh clone of the commit "Keep ngspice's trtol for XSPICE circuits, give
-the level shifter bench an hour in CI, record the run times", with an empty HOME, took 3,132 s. Its
-sign-off ended SIGNOFF OPEN: the lock and the planted level-shifter fault passed, the level_shifter
-row was met at all three corners, and the other 22 rows of the specification stood open as listed.
-The slowest items were the level shifter's bench at slow_cold (about 28 minutes, clean and with the
-planted fault) and the 27 regulation runs at 4 minutes each.
+The regulation rows need 27 runs of 8.3 to 12.3 us, the whole rows six runs of 24 to 29 us and the
+startup rows three runs of 12 us. At 4 to 8 minutes a simulated microsecond these 36 runs need
+about 40 hours of one core, so CI (90 minutes on eight cores) stops them after 5 minutes and their
+rows stay in the pending list. The overhead and load_step runs fit and run to their end.

@@ -44,3 +44,9 @@ did not help (0.94 us at slow_cold). The benches therefore keep trtol at 1, whic
 itself for a deck with XSPICE devices. With trtol 1 and the other settings above the whole bench
 ran 3 us at typ and at slow_cold. That costs about twice the time points of trtol 7, which is most
 of the speed that the other settings gained ("Run time of the transistor benches").
+
+The whole bench at typ with activity 0 then stopped the same way at 7.673 us, 48 ns after a rising
+clk16 edge, in a run of signoff's configuration with the run limits raised (as ``make long-config``
+writes it). That is about 3 ns after clk_cmp rises, so the comparator's regeneration and output
+latch, another slow high-gain trip, are the next suspect. This note stays open until every bench of
+the whole top runs through with the benches' settings.

@@ -27,13 +27,17 @@ The comparator samples vdd against vset in the middle of ph2. The controller tak
 (+1 below, -1 above) at the next rising edge of clk16 and enables N = N_int + d units from the next
 ph1, as a registered thermometer code. N_int carries two fractional bits and moves a quarter unit a
 decision, or half a unit once eight equal decisions have come in a row, which the cycle-level
-iteration in `wurmep/loop.py` chose over the whole unit first planned (see the failure note "Loop rings after the load step with a whole-unit coarse step"). After
-reset the DAC code ramps to its target one code every four clk16 cycles.
+iteration in `wurmep/loop.py` chose over the whole unit first planned (see the failure note "Loop
+rings after the load step with a whole-unit coarse step"). At reset release one comparator decision
+against code 0 (0.40 V) chooses the start. With vdd already above 0.40 V the DAC goes straight to the
+target. From below it the code ramps one code every four clk16 cycles, and N_int stays under 8 units
+until the first reversal or until 16 decisions in a row have asked for more.
 
 After every setpoint change the controller waits at least three REFCLK periods and until the loop
 has settled, then measures a window of eight REFCLK periods whose ends snap to the next move of the
-replica's Gray count. It sums the enabled units (S) and counts replica cycles (N_clk), forms
-E_tot = S (vin_word - 2 (80 + code)) vin_word, and compares the last two windows of different
+replica's Gray count. It sums the enabled units (S) and counts replica cycles (N_clk), which a
+divide-by-2 prescaler and a 4-bit Gray counter count in the vdd domain, so N_clk is twice the change
+of the count. It forms E_tot = S (vin_word - 2 (80 + code)) vin_word, and compares the last two windows of different
 setpoints by E_tot[n] N_clk[n+1] against E_tot[n+1] N_clk[n]. A window is marked when it was opened
 by the timeout or when the comparator never reversed inside it, and a marked window ranks behind an
 unmarked one. `rank` is 1 when the newer window was cheaper, and `ranked` rises with the first
@@ -61,28 +65,35 @@ sign-gradient search in strides of 8, 4, 2 and 1 codes, and afterwards probes th
 
 ## Results
 
-All figures below come from the schematic (no part is drawn yet) and from runs made on
-2026-12-19. "Run" names the command; `build/long.toml` is the sign-off configuration with its run
-limits raised (`make long-config`), and every run used the corner's nominal models without
-mismatch unless the row says otherwise. CI runs every bench at every corner and sample but stops
-the benches of the whole top after 4 minutes, so their rows stay open (see `signoff/pending`).
+All figures below come from the schematic (no part is drawn yet), at the corner's nominal models
+without mismatch, from runs made on 2026-12-20 on the circuit of this commit. "Run" names the
+command. `build/long.toml` is the sign-off configuration with its run limits raised, as
+`make long-config` writes it (the runs below used a copy of it under another name, which differs only
+in its output folder). Up to ten runs shared the machine's eight cores, so the wall times are
+those of a loaded machine.
 
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
-| level_shifter | 0 lost edges | 0 of 20 counts, replica 5.80 MHz, shifters 0.13 uW | typ | `signoff sim build/long.toml level_shift --corner typ --samples 0` |
-| level_shifter | 0 lost edges | 0 of 22 counts, replica 46.6 MHz, shifters 0.92 uW | fast_hot | the same with `--corner fast_hot` |
-| level_shifter | 0 lost edges | 0 of 18 counts, replica 0.366 MHz, shifters 0.047 uW | slow_cold | the same with `--corner slow_cold` |
-| vdd_error_450 | within 15 mV | -0.48 mV at 20 uA, -1.07 mV at 150 uA, -1.92 mV at 200 uA (worst -1.92 mV) | typ, 0.45 V | `signoff sim build/long.toml regulation --corner typ --samples 0 --at vset=0.45` (about 95 min) |
-| ripple | at most 25 mV | 8.9 mV peak-to-peak at 200 uA | typ, 0.45 V | the same run |
-| efficiency, efficiency_typ | at least 52 %, stretch 62 % | 63.6 % at 150 uA (67.3 uW out of 105.8 uW) | typ, 0.45 V | the same run |
-| loop_stability | at most 25 mV | 3.1 mV peak-to-peak at 20 uA | typ, 0.45 V | the same run |
-| overhead | at most 12 uW | 9.54 uW, mean vdd 0.4525 V | typ | `signoff sim build/long.toml overhead --corner typ --samples 0` (with `set xtrtol=7`, before trtol was left at 1) |
-| step_undershoot | at most 60 mV | 10.1 mV | typ | `signoff sim build/long.toml load_step --corner typ --samples 0` (with `set xtrtol=7`); the run stopped with "timestep too small" 0.68 us after the step, and the figure was taken from its `load_step.txt` with `wurmep.measure` |
-| step_recovery | at most 3 us | vdd stayed within 15 mV of 0.45 V for the 0.68 us simulated after the step, so no recovery time can be given | typ | the same run |
-| startup | settle within 20 us | 6.2 us from reset release to within 15 mV of 0.45 V, after an overshoot to 0.538 V at 3 us; vdd then stayed within the band to 8.73 us | typ | `signoff sim build/long.toml startup --corner typ --samples 0`; the run stopped with "timestep too small" at 8.73 us, and the figures were taken from its `startup.txt` with `wurmep.measure` |
-| loop_stability, vdd_error_450 at 20 uA | 25 mV, 15 mV | 7.9 mV peak-to-peak, mean -0.48 mV, over the 2 us before the step | typ, 0.45 V | the load_step run above |
-| function_tt, function, rank_high, rank_low | 15 mV, rank agrees | no run has reached its end | typ | `make typical`: the runs stopped with "timestep too small" (see the failure notes) or were not started again after the fixes |
-| vdd_error, ripple, efficiency, loop_stability at 0.40 and 0.50 V, at the other corners and with mismatch | as specified | not run | | |
+| level_shifter | 0 lost edges | 0 lost edges in 18 counts; replica 5.80 MHz, shifters 0.264 uW | typ | `signoff sim signoff/wurmep.toml level_shift --corner typ --samples 0` (68 s) |
+| level_shifter | 0 lost edges | 0 lost edges in 18 counts; replica 0.366 MHz, shifters 0.074 uW | slow_cold | the same with `--corner slow_cold` (82 s) |
+| level_shifter | 0 lost edges | 0 lost edges in 18 counts; replica 48.5 MHz, shifters 1.60 uW | fast_hot | the same with `--corner fast_hot` (74 s) |
+| overhead | at most 12 uW | 10.55 uW, mean vdd 0.4501 V | typ | `signoff sim build/long.toml overhead --corner typ` (18 min) |
+| step_undershoot | at most 60 mV | 19.5 mV | typ | `signoff sim build/long.toml load_step --corner typ` (26 min) |
+| step_undershoot | at most 60 mV | 41.8 mV | slow_cold | the same with `--corner slow_cold,fast_hot` (25 min) |
+| step_undershoot | at most 60 mV | 10.2 mV | fast_hot | the same run (44 min) |
+| step_recovery | at most 3 us | 0.79 us | typ | the load_step run at typ |
+| step_recovery | at most 3 us | 1.45 us | slow_cold | the load_step run at slow_cold |
+| step_recovery | at most 3 us | 0 us (vdd never left the 15 mV band) | fast_hot | the load_step run at fast_hot |
+| vdd_error_450 | within 15 mV | -0.48 mV at 20 uA, -1.69 mV at 150 uA, -2.27 mV at 200 uA (worst -2.27 mV) | typ, 0.45 V | `signoff sim build/long.toml regulation --corner typ --samples 0 --at vset=0.45` (65 min) |
+| ripple | at most 25 mV | 9.6 mV peak-to-peak at 200 uA | typ, 0.45 V | the same run |
+| efficiency, efficiency_typ | at least 52 %, stretch 62 % | 63.5 % at 150 uA (67.2 uW out of 106.0 uW) | typ, 0.45 V | the same run |
+| loop_stability | at most 25 mV | 4.2 mV peak-to-peak at 20 uA | typ, 0.45 V | the same run |
+| function_tt, function, rank_high, rank_low | within 15 mV, rank agrees | no figure: at activity 0 the run stopped with "timestep too small" at 7.67 us after 39 min; the run at activity 1 was stopped by hand after 80 minutes, at an unknown point short of its 24 us, to free the cores for CI | typ | `signoff sim build/long.toml whole --corner typ` |
+| startup, the regulation rows at 0.40 and 0.50 V and at slow_cold and fast_hot, the whole bench at slow_cold and fast_hot, and mismatch | as specified | not run on this circuit outside CI | | |
+
+CI (`bash .ci/run`) runs every bench at every corner and sample. It stops the regulation, startup and
+whole runs after 5 minutes, because each needs 40 minutes to 2.5 hours, so those rows stay open in
+`signoff/pending` with their cost; "Run time of the transistor benches" has the figures.
 
 The regulation loop's law was fixed on the cycle-level iteration of the charge balance
 (`wurmep/loop.py`, a model, not the transistors): over the three corners and one or two cycles of
@@ -99,9 +110,10 @@ SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is
 
 | Command | What it does |
 |---|---|
-| `make typical` | builds the controller and runs the whole circuit with the tile pipeline at the typical corner, printing its figures |
+| `make typical` | builds the controller and runs the whole circuit with the tile pipeline at the typical corner, printing its figures (about two hours) |
 | `make check` | the test command: builds from source, runs the pytest suite, then `signoff run signoff/wurmep.toml` whole |
 | `make test` | the pytest suite alone |
+| `make speed`, `make accuracy` | the cost of a 1 us slice of the whole bench with the first cut's and the current integration settings, and the power stage against a tight reference (`CORNERS=typ` for one corner) |
 
 ## Layout of the repository
 
