@@ -147,5 +147,7 @@ runs on the eight cores:
 
 The regulation rows need 27 runs of 8.3 to 12.3 us, the whole rows six runs of 24 to 29 us and the
 startup rows three runs of 12 us. At 4 to 8 minutes a simulated microsecond these 36 runs need
-about 40 hours of one core, so CI (90 minutes on eight cores) stops them after 5 minutes and their
-rows stay in the pending list. The overhead and load_step runs fit and run to their end.
+about 40 hours of one core, so CI (90 minutes on eight cores) stops them after 5 minutes, which
+signoff's default patience of 3 makes 15, and their rows stay in the pending list. The overhead and
+load_step runs fit and run to their end. In the CI run on a fresh clone (67 minutes in all) they
+took 20 minutes (overhead) and 29, 32 and 48 minutes (load_step at slow_cold, typ and fast_hot).

@@ -91,9 +91,15 @@ those of a loaded machine.
 | function_tt, function, rank_high, rank_low | within 15 mV, rank agrees | no figure: at activity 0 the run stopped with "timestep too small" at 7.67 us after 39 min; the run at activity 1 was stopped by hand after 80 minutes, at an unknown point short of its 24 us, to free the cores for CI | typ | `signoff sim build/long.toml whole --corner typ` |
 | startup, the regulation rows at 0.40 and 0.50 V and at slow_cold and fast_hot, the whole bench at slow_cold and fast_hot, and mismatch | as specified | not run on this circuit outside CI | | |
 
-CI (`bash .ci/run`) runs every bench at every corner and sample. It stops the regulation, startup and
-whole runs after 5 minutes, because each needs 40 minutes to 2.5 hours, so those rows stay open in
-`signoff/pending` with their cost; "Run time of the transistor benches" has the figures.
+CI (`bash .ci/run`) runs every bench that a row uses, at every corner and sample. It stops the
+regulation, startup and whole runs after 5 minutes (15 with signoff's patience), because each needs
+40 minutes to 2.5 hours, so those rows stay open in `signoff/pending` with their cost; "Run time of
+the transistor benches" has the figures. A run of `.ci/run` on a fresh clone of the commit "Let the
+load_step runs finish in CI; their rows leave the pending list", with an empty HOME, took 67 minutes.
+It met level_shifter, overhead, step_undershoot and step_recovery with the figures above, kept the
+open rows open, and caught the planted level-shifter fault, but ended SIGNOFF FAIL on one goal, on
+the counter bench, which signoff does not run because no row uses it. That goal was removed
+afterwards, and CI was not run again in full in the same session.
 
 The regulation loop's law was fixed on the cycle-level iteration of the charge balance
 (`wurmep/loop.py`, a model, not the transistors): over the three corners and one or two cycles of
