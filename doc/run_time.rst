@@ -29,34 +29,64 @@ units enabled, 150 uA, no controller) with the benches' settings and with a refe
 1e-4, abstol 1e-11, vntol 1e-6, trtol 1), and compares the array input charge per clk16 cycle and the
 mean vdd over 2 us.
 
-.. list-table:: power stage at typ, 150 uA, 13 units
+.. list-table:: power stage, 150 uA, 13 units
    :header-rows: 1
 
-   * - Settings
+   * - Corner
+     - Settings
      - Wall time
      - Points
      - Iterations
      - Charge per cycle
      - Mean vdd
-   * - reference
+   * - typ
+     - reference
      - 1,511 s
      - 24,472
      - 111,662
      - 5.02540 pC
      - 0.52668 V
-   * - benches'
+   * - typ
+     - benches'
      - 638 s
      - 10,472
      - 51,044
      - 5.02585 pC (+0.009 %)
      - 0.52669 V (+0.006 mV)
+   * - slow_cold
+     - reference
+     - 981 s
+     - 23,964
+     - 111,136
+     - 4.86422 pC
+     - 0.46008 V
+   * - slow_cold
+     - benches'
+     - 458 s
+     - 10,244
+     - 50,475
+     - 4.86427 pC (+0.001 %)
+     - 0.46010 V (+0.021 mV)
+   * - fast_hot
+     - reference
+     - 1,011 s
+     - 24,716
+     - 112,005
+     - 5.14850 pC
+     - 0.59223 V
+   * - fast_hot
+     - benches'
+     - 471 s
+     - 10,675
+     - 52,720
+     - 5.14864 pC (+0.003 %)
+     - 0.59225 V (+0.015 mV)
 
-This is ``python3 tools/slice_runs.py accuracy typ`` (what ``make accuracy CORNERS=typ`` runs), with
-up to ten runs on the eight cores. The charge is integrated by the simulator itself, into 1 nF
-through a current-controlled source. An earlier version of the bench integrated the saved current
-with .meas instead, which missed part of each ph1 spike and gave -0.93 % for the same pair of runs.
-The comparison at slow_cold and fast_hot was not run on the final bench: its first attempt failed on
-a measure that read past the end of the run, and there was no time left for a second one.
+These are ``python3 tools/slice_runs.py accuracy typ`` and the same for slow_cold and fast_hot (what
+``make accuracy`` runs), with two to ten runs on the eight cores. Every corner is within 0.5 % and
+1 mV. The charge is integrated by the simulator itself, into 1 nF through a current-controlled
+source. An earlier version of the bench integrated the saved current with .meas instead, which
+missed part of each ph1 spike and gave -0.93 % at typ for the same pair of settings.
 
 Speed
 -----
