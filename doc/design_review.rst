@@ -117,17 +117,18 @@ that now covers it. A cover marked *not built yet* belongs to a part that is sti
      - The prescaler divides by 2. The whole bench moves the code 17.5 us into the run at slow_cold
        (12.5 us elsewhere) so that a first window whose ends each wait two replica periods still
        closes before the move, and runs 29 us there (24 us elsewhere).
-     - the counter bench (every start state, P = 2); the level_shift bench at every corner; the whole
-       bench at slow_cold in CI
+     - the counter bench (every start state, P = 2, run by hand); the level_shift bench at every
+       corner; the whole bench at slow_cold, which CI stops early and which has not run to its end yet
    * - C2
      - The runs of the whole top add up to about 450 simulated microseconds, and at the first cut's
        cost CI needs about 150 minutes on 8 cores. A stock latch per unit for the enable retiming
        would add 44 % to every iteration.
      - CI cannot finish
      - Integration settings chosen against a tight reference, run lengths cut to what each row
-       needs, the direct start, the slow-trip stall removed from phase_gen (failure note "Solver
-       stalls where a slow, high-gain trip fires the ph1 chain"), and the controller's output
-       buffers dropped. The retiming latch is not built yet.
+       needs, the direct start, shorter trips in phase_gen against the stall (failure note "Solver
+       stalls where a slow, high-gain trip fires the ph1 chain", still open), and the controller's
+       output buffers dropped. Not enough yet: CI still stops the regulation, startup and whole
+       runs early. The retiming latch is not built yet.
      - ``make speed`` and its table in "Run time of the transistor benches"; CI's wall time
    * - C3
      - A soft start that first searches for the code nearest vdd cannot work under load, because a

@@ -7,7 +7,7 @@
 * Both delays in this block are rppd RCs, because gate delays spread 1.3x from typ to
 * slow_cold while an RC moves only with the resistor's 10 % corners.
 xia clkb clk16 vin vss sg13g2_inv_1
-xrd clkb dlyb vss rppd w=0.5e-6 l=250e-6 b=0   ; 131 kOhm into its own 13 fF and the 5 fF below, 1.9 ns of dead time at fast_hot
+xrd clkb dlyb vss rppd w=0.5e-6 l=250e-6 b=0   ; 131 kOhm into its own 13 fF and the 5 fF below, 2.0 ns of dead time at fast_hot
 xcwd dlyb vss cparasitic c=5f
 * The trip stages are short-channel inverters on purpose. A long starved trip has so much gain
 * that its output stays flat until the ramp is at mid-rail and then fires the whole ph1 chain
