@@ -83,7 +83,9 @@ that now covers it. A cover marked *not built yet* belongs to a part that is sti
    * - R10
      - Three plateaus in 10 us left too little settled signal.
      - risk to mean Vdd and ripple
-     - Each plateau gets 2 us to settle and 2 us measured.
+     - Each plateau gets 2 us to settle and 2 us measured. The first starts from .ic at the
+       setpoint with the direct start of finding C3 and gets 1 us, plus the 2 us for each 0.1 V
+       that vset takes to settle from code 0 (3 us at 0.50 V).
      - the regulation bench
    * - S1
      - At fast_hot, 0.42 V and 20 uA the loop dithers between 0 and 1 units, so a rule that marks any

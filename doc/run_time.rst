@@ -2,9 +2,12 @@ Run time of the transistor benches
 ==================================
 
 Every bench of the whole top simulates the 32 units, their drivers, the phase generator, the
-comparator, the DAC, the replica path and the controller through d_cosim, about 1,300 PSP devices
-after the controller's 37 output buffers were dropped. Each Newton iteration evaluates all of them,
-so a run costs its time points times its iterations a point times about 10 ms.
+comparator, the DAC, the replica path and the controller through d_cosim: 1,086 PSP devices and 39
+poly resistors with an OSDI model of their own, and 1,260 PSP devices with the whole bench's tile
+pipeline (counted in the netlists that signoff writes). Each Newton iteration evaluates all of them,
+so a run costs its time points times its iterations a point times 10 to 17 ms, the more the more
+runs share the machine: the 1 us slice of the speed table below took 208 s with the machine to
+itself and 341 s with six to ten other runs.
 
 Integration settings
 --------------------
@@ -149,6 +152,82 @@ typ, 6,065 points at slow_cold and 9,271 at fast_hot, so most of the gain came f
 iterations at typ. The settings add about 20 % fewer iterations. The goal of six times the first
 cut's speed is not met, because trtol must stay at 1 while the stall above is open.
 
+Where the points go
+-------------------
+
+In the 1 us slice from reset at typ, 60 % of the accepted points lay in the first 5 ns after each
+edge of clk16 (about 60 after the rising edge, where ph2 ends and ph1 starts, and 50 after the
+falling one), 12 % in the 5 ns after clk_cmp, and 23 % were steps at the 1 ns limit that
+``.tran 1n`` sets. A larger limit saves those points but not their iterations: with a 10 ns limit a
+1.3 us copy of the regulation bench took 11 % fewer points and 1 % fewer iterations.
+
+Settings tried against the stall
+--------------------------------
+
+The same 1.3 us copy of the regulation bench (typ, 0.45 V, 150 uA from the start, so vdd fell to
+about 0.36 V), each run on its own folder with up to nine runs on the eight cores. Only points,
+iterations and where a run stopped compare across rows.
+
+.. list-table:: regulation bench copy, 1.3 us at typ
+   :header-rows: 1
+
+   * - Settings (the benches' unless named)
+     - Points
+     - Iterations
+     - Outcome
+   * - the benches'
+     - 4,460
+     - 23,727
+     - ran through
+   * - itl4 6
+     - 4,460
+     - 23,727
+     - ran through, the same run: no point needed more than 6 iterations
+   * - vntol 1e-4, abstol 1e-9
+     - 4,438
+     - 22,705
+     - ran through
+   * - maximum step 10 ns
+     - 3,974
+     - 23,512
+     - ran through
+   * - reltol 5e-3
+     - 3,353
+     - 18,819
+     - ran through
+   * - trap
+     - 3,321
+     - 18,280
+     - ran through
+   * - trtol 3
+     - 3,126
+     - 17,786
+     - ran through
+   * - reltol 1e-2
+     - 2,598
+     - 13,955
+     - ran through
+   * - trap, trtol 3
+     - 2,338
+     - 12,000
+     - ran through; stopped at 0.440 us at slow_cold
+   * - trap, reltol 5e-3
+     - 1,182 to the stop
+     - 14,798 to the stop
+     - stopped at 0.659 us
+   * - trtol 7
+     - 833 to the stop
+     - 14,650 to the stop
+     - stopped at 0.722 us
+
+Every stop printed "timestep too small ... cause unrecorded", as the failure of the note "Solver
+stalls where a slow, high-gain trip fires the ph1 chain" does; the state after the stop was read,
+and found NaN, for the trtol 7 run only. With the bench's own loads and trtol 3, the run at fast_hot
+and 0.45 V stopped at 0.645 us.
+No relaxed setting was tried over the length of a whole bench at every corner, and none is used:
+each would need that before it could stand, and the ones that lengthen the steps are the ones that
+stopped.
+
 Cost of CI
 ----------
 
@@ -175,8 +254,8 @@ runs on the eight cores:
      - stopped with "timestep too small" at 7.67 us (activity 0) after 39 min; activity 1 stopped by
        hand after 80 min, short of its end
 
-The regulation rows need 27 runs of 8.3 to 12.3 us, the whole rows six runs of 24 to 29 us and the
-startup rows three runs of 12 us. At 4 to 8 minutes a simulated microsecond these 36 runs need
+The regulation rows need 27 runs of 7.3, 12.3 and 9.3 us (at 0.40, 0.45 and 0.50 V), the whole
+rows six runs of 24 to 29 us and the startup rows three runs of 12 us. At 4 to 8 minutes a simulated microsecond these 36 runs need
 about 40 hours of one core, so CI (90 minutes on eight cores) stops them after 5 minutes, which
 signoff's default patience of 3 makes 15, and their rows stay in the pending list. The overhead and
 load_step runs fit and run to their end. In the CI run on a fresh clone (67 minutes in all) they

@@ -30,6 +30,17 @@ step. The evidence for this reading:
   difference was 0.3 % of the first), so no model jumps there.
 - The same power stage with a 0.2 ns step limit ran through 3 us at typ.
 
+**The state after a stop is NaN.** In a copy of the regulation bench at typ (150 uA from the
+start, gear, reltol 2e-3, trtol 7), which stopped at 0.7215 us, 2.8 ns after clk16 fell, where the
+dead-time trip fires the ph2 chain, ``show`` of every PSP device after the stop gave NaN for vgs
+and vds on all of them, and ``show`` of every linear resistor NaN for its current. The same
+command after a run that ends normally gives finite values. So a Newton iterate on the long step
+overflowed an exponential inside a device evaluation; the NaN then fills the whole solution through
+the linear solve, and since the retry starts from that iterate, no shorter step can converge. This
+replaces the guess above that the retries merely diverge: they start from NaN. Which node first
+overshot is not known, because the stop leaves nothing finite to read. These were hand-made copies
+of signoff's run folders, kept outside the repository.
+
 **Fix in the circuit.** Both trips are now short-channel inverters (L = 0.13 um, 0.5 and 0.3 um
 wide, trip near mid-rail as before), whose output starts to move well before mid-rail, and the two
 inverters that only restored the edge after the dead-time trip are gone, so two fewer gain stages
@@ -45,8 +56,35 @@ itself for a deck with XSPICE devices. With trtol 1 and the other settings above
 ran 3 us at typ and at slow_cold. That costs about twice the time points of trtol 7, which is most
 of the speed that the other settings gained ("Run time of the transistor benches").
 
-The whole bench at typ with activity 0 then stopped the same way at 7.673 us, 48 ns after a rising
-clk16 edge, in a run of signoff's configuration with the run limits raised (as ``make long-config``
-writes it). That is about 3 ns after clk_cmp rises, so the comparator's regeneration and output
-latch, another slow high-gain trip, are the next suspect. This note stays open until every bench of
-the whole top runs through with the benches' settings.
+Copies of the regulation bench at 0.45 V show how thin the margin above trtol 1 is. With 150 uA
+from the start, gear and trtol 3 ran through 1.3 us at typ, but trap with trtol 3 stopped at
+0.440 us at slow_cold, and trap with trtol 1 and reltol 5e-3 at 0.659 us at typ. With the bench's
+own loads, gear and trtol 3 stopped at 0.645 us at fast_hot; the eight runs of the other pairs of
+corner and setpoint (0.40, 0.45 and 0.50 V) were stopped by hand after five minutes, short of their
+3 us, with no stop until then. Three of the four stops lie where a dead-time trip fires a phase
+chain. The one at fast_hot fell 20.4 ns into a clk16 cycle, in a run of 1 ns steps with no unit
+enabled, so there an edge in the vdd domain (ring, counter or shifters) fired inside a long step.
+Only the step controller keeps the steps short where a trip fires, so every setting that lets the
+steps grow brings the stop back. A circuit cannot bound every Newton iterate: a node of a few femtofarads
+that sees a milliampere of linearised current on a step of half a nanosecond moves by hundreds of
+volts in one iteration. What would remove the failure lies in the simulator (restart a failed step
+from the last accepted solution, or limit the iterates inside the compiled device models), and
+neither can be set from a deck.
+
+A variant of sc_driver with one gate stage for S3 and S4 instead of two (64 devices fewer) was
+tried. With it, runs of signoff's configuration with the run limits raised stopped at 4.19 us
+(regulation, typ, 0.40 V, where the dead-time trip fires), 4.86 us (regulation, typ, 0.45 V) and
+8.05 and 12.55 us (whole, typ, activities 1 and 0), the last three 2.7 to 3.9 ns after clk_cmp
+rises. The same two regulation decks with the committed driver ran to their ends (7.3 and 11.3 us).
+One pair of runs each cannot tell the variant's effect from chance, and the variant was dropped.
+
+The whole bench at typ with activity 0 on the committed circuit stopped the same way at 7.673 us,
+48 ns after a rising clk16 edge, about 3 ns after clk_cmp rises, in a run of signoff's
+configuration with the run limits raised (as ``make long-config`` writes it). The comparator alone,
+driven by a clock source, with its input ramped through +-2 mV around 0.45 V over 20 us and an
+adc_bridge and a flip-flop on its output, ran through 320 decisions near balance at all three
+corners with trtol 7, and with trtol 1, which ngspice sets once XSPICE devices are present, without
+a stop. So its regeneration alone does not cause the stops that fall after clk_cmp in the top; what
+it meets there (vdd on the decap, vset on the DAC, the long quiet steps of mid-ph2) is not narrowed
+down. This note stays open until every bench of the whole top runs through with the benches'
+settings.

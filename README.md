@@ -70,7 +70,10 @@ without mismatch, from runs made on 2026-12-20 on the circuit of this commit. "R
 command. `build/long.toml` is the sign-off configuration with its run limits raised, as
 `make long-config` writes it (the runs below used a copy of it under another name, which differs only
 in its output folder). Up to ten runs shared the machine's eight cores, so the wall times are
-those of a loaded machine.
+those of a loaded machine. The regulation bench gives its first plateau more time at 0.50 V since
+the failure note "The first plateau at 0.50 V measured the start, not the limit cycle"; its decks at
+0.40 and 0.45 V are the same as before, and the run at 0.40 V was made from a copy of the previous
+commit whose bench gave the same deck there.
 
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
@@ -88,8 +91,13 @@ those of a loaded machine.
 | ripple | at most 25 mV | 9.6 mV peak-to-peak at 200 uA | typ, 0.45 V | the same run |
 | efficiency, efficiency_typ | at least 52 %, stretch 62 % | 63.5 % at 150 uA (67.2 uW out of 106.0 uW) | typ, 0.45 V | the same run |
 | loop_stability | at most 25 mV | 4.2 mV peak-to-peak at 20 uA | typ, 0.45 V | the same run |
+| vdd_error_400 | within 15 mV | -0.40 mV at 20 uA, -2.22 mV at 200 uA (worst -2.22 mV) | typ, 0.40 V | `signoff sim build/long.toml regulation --corner typ --samples 0 --at vset=0.40` (34 min) |
+| ripple | at most 25 mV | 13.1 mV peak-to-peak at 200 uA | typ, 0.40 V | the same run |
+| loop_stability | at most 25 mV | 6.5 mV peak-to-peak at 20 uA | typ, 0.40 V | the same run |
+| vdd_error_500 | within 15 mV | -2.85 mV at 20 uA, -1.17 mV at 100 uA (worst -2.85 mV) | typ, 0.50 V | the same command with `--at vset=0.50` (48 min) |
+| loop_stability | at most 25 mV | 10.3 mV peak-to-peak at 20 uA | typ, 0.50 V | the same run |
 | function_tt, function, rank_high, rank_low | within 15 mV, rank agrees | no figure: at activity 0 the run stopped with "timestep too small" at 7.67 us after 39 min; the run at activity 1 was stopped by hand after 80 minutes, at an unknown point short of its 24 us, to free the cores for CI | typ | `signoff sim build/long.toml whole --corner typ` |
-| startup, the regulation rows at 0.40 and 0.50 V and at slow_cold and fast_hot, the whole bench at slow_cold and fast_hot, and mismatch | as specified | not run on this circuit outside CI | | |
+| startup, the regulation rows at slow_cold and fast_hot, the whole bench at slow_cold and fast_hot, and mismatch | as specified | not run on this circuit outside CI | | |
 
 CI (`bash .ci/run`) runs every bench that a row uses, at every corner and sample. It stops the
 regulation, startup and whole runs after 5 minutes (15 with signoff's patience), because each needs
@@ -99,7 +107,9 @@ load_step runs finish in CI; their rows leave the pending list", with an empty H
 It met level_shifter, overhead, step_undershoot and step_recovery with the figures above, kept the
 open rows open, and caught the planted level-shifter fault, but ended SIGNOFF FAIL on one goal, on
 the counter bench, which signoff does not run because no row uses it. That goal was removed
-afterwards, and CI was not run again in full in the same session.
+afterwards, and CI was not run again in full in the same session. The project's own CI on the
+landing of the commit "Say in the review table what CI does not cover yet and that the stall note is
+open" then passed, in 58 minutes.
 
 The regulation loop's law was fixed on the cycle-level iteration of the charge balance
 (`wurmep/loop.py`, a model, not the transistors): over the three corners and one or two cycles of
