@@ -5,9 +5,9 @@ Every bench of the whole top simulates the 32 units, their drivers, the phase ge
 comparator, the DAC, the replica path and the controller through d_cosim: 1,086 PSP devices and 39
 poly resistors with an OSDI model of their own, and 1,260 PSP devices with the whole bench's tile
 pipeline (counted in the netlists that signoff writes). Each Newton iteration evaluates all of them,
-so a run costs its time points times its iterations a point times 10 to 17 ms, the more the more
-runs share the machine: the 1 us slice of the speed table below took 208 s with the machine to
-itself and 341 s with six to ten other runs.
+so a run costs its time points times its iterations a point times 13 to 21 ms, the more the more
+runs share the machine: the 1 us slice of the speed table below (15,878 iterations) took 208 s
+with the machine to itself and 341 s with six to ten other runs.
 
 Integration settings
 --------------------
@@ -258,5 +258,7 @@ The regulation rows need 27 runs of 7.3, 12.3 and 9.3 us (at 0.40, 0.45 and 0.50
 rows six runs of 24 to 29 us and the startup rows three runs of 12 us. At 4 to 8 minutes a simulated microsecond these 36 runs need
 about 40 hours of one core, so CI (90 minutes on eight cores) stops them after 5 minutes, which
 signoff's default patience of 3 makes 15, and their rows stay in the pending list. The overhead and
-load_step runs fit and run to their end. In the CI run on a fresh clone (67 minutes in all) they
-took 20 minutes (overhead) and 29, 32 and 48 minutes (load_step at slow_cold, typ and fast_hot).
+load_step runs fit and run to their end. In the CI run on a fresh clone of the commit that set the
+regulation bench's first plateau (59 minutes in all) they took 17 minutes (overhead) and 25, 27 and
+41 minutes (load_step at slow_cold, typ and fast_hot); in the one before (67 minutes) 20, 29, 32
+and 48 minutes.

@@ -61,13 +61,13 @@ from the start, gear and trtol 3 ran through 1.3 us at typ, but trap with trtol 
 0.440 us at slow_cold, and trap with trtol 1 and reltol 5e-3 at 0.659 us at typ. With the bench's
 own loads, gear and trtol 3 stopped at 0.645 us at fast_hot; the eight runs of the other pairs of
 corner and setpoint (0.40, 0.45 and 0.50 V) were stopped by hand after five minutes, short of their
-3 us, with no stop until then. Three of the four stops lie where a dead-time trip fires a phase
-chain. The one at fast_hot fell 20.4 ns into a clk16 cycle, in a run of 1 ns steps with no unit
-enabled, so there an edge in the vdd domain (ring, counter or shifters) fired inside a long step.
-Only the step controller keeps the steps short where a trip fires, so every setting that lets the
-steps grow brings the stop back. A circuit cannot bound every Newton iterate: a node of a few femtofarads
-that sees a milliampere of linearised current on a step of half a nanosecond moves by hundreds of
-volts in one iteration. What would remove the failure lies in the simulator (restart a failed step
+3 us, with no stop until then. Two of these three stops, like the trtol 7 one above, lie where a
+dead-time trip fires a phase chain. The one at fast_hot fell 20.4 ns into a clk16 cycle, in a run of
+1 ns steps with no unit enabled, so there an edge in the vdd domain (ring, counter or shifters)
+fired inside a long step. Only the step controller keeps the steps short where a trip fires, so
+every setting that lets the steps grow brings the stop back. A circuit cannot bound every Newton
+iterate: a node of a few femtofarads that sees a milliampere of linearised current on a step of
+half a nanosecond moves by over a hundred volts in one iteration. What would remove the failure lies in the simulator (restart a failed step
 from the last accepted solution, or limit the iterates inside the compiled device models), and
 neither can be set from a deck.
 

@@ -101,15 +101,14 @@ commit whose bench gave the same deck there.
 
 CI (`bash .ci/run`) runs every bench that a row uses, at every corner and sample. It stops the
 regulation, startup and whole runs after 5 minutes (15 with signoff's patience), because each needs
-40 minutes to 2.5 hours, so those rows stay open in `signoff/pending` with their cost; "Run time of
-the transistor benches" has the figures. A run of `.ci/run` on a fresh clone of the commit "Let the
-load_step runs finish in CI; their rows leave the pending list", with an empty HOME, took 67 minutes.
-It met level_shifter, overhead, step_undershoot and step_recovery with the figures above, kept the
-open rows open, and caught the planted level-shifter fault, but ended SIGNOFF FAIL on one goal, on
-the counter bench, which signoff does not run because no row uses it. That goal was removed
-afterwards, and CI was not run again in full in the same session. The project's own CI on the
-landing of the commit "Say in the review table what CI does not cover yet and that the stall note is
-open" then passed, in 58 minutes.
+35 minutes to 2.5 hours, so those rows stay open in `signoff/pending` with their cost; "Run time of
+the transistor benches" has the figures. A run of `.ci/run` on a fresh clone of the commit "Give
+the regulation bench's first plateau the time vset takes to settle from code 0; ...", with an empty
+HOME, took 59 minutes (3,513 s) and ended SIGNOFF OPEN: lock PASS, faults PASS (the planted
+level-shifter fault caught), spec OPEN with level_shifter, overhead, step_undershoot and
+step_recovery met with the figures above (load_step 25, 27 and 41 minutes at slow_cold, typ and
+fast_hot; overhead 17 minutes) and every other row in `signoff/pending`. Later commits change only
+documents.
 
 The regulation loop's law was fixed on the cycle-level iteration of the charge balance
 (`wurmep/loop.py`, a model, not the transistors): over the three corners and one or two cycles of
