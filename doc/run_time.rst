@@ -254,11 +254,11 @@ runs on the eight cores:
      - stopped with "timestep too small" at 7.67 us (activity 0) after 39 min; activity 1 stopped by
        hand after 80 min, short of its end
 
-The regulation rows need 27 runs of 7.3, 12.3 and 9.3 us (at 0.40, 0.45 and 0.50 V), the whole
-rows six runs of 24 to 29 us and the startup rows three runs of 12 us. At 4 to 8 minutes a simulated microsecond these 36 runs need
-about 40 hours of one core, so CI (90 minutes on eight cores) stops them after 5 minutes, which
-signoff's default patience of 3 makes 15, and their rows stay in the pending list. The overhead and
-load_step runs fit and run to their end. In the CI run on a fresh clone of the commit that set the
-regulation bench's first plateau (59 minutes in all) they took 17 minutes (overhead) and 25, 27 and
-41 minutes (load_step at slow_cold, typ and fast_hot); in the one before (67 minutes) 20, 29, 32
-and 48 minutes.
+The regulation rows need 27 runs of 7.3, 12.3 and 9.3 us (at 0.40, 0.45 and 0.50 V), the whole rows
+six runs of 24 to 29 us and the startup rows three runs of 12 us. At 4 to 8 minutes a simulated
+microsecond these 36 runs need about 40 hours of one core, so CI (90 minutes on eight cores) stops
+them after 5 minutes, which signoff's default patience of 3 makes 15, and their rows stay in the
+pending list. The overhead and load_step runs fit and run to their end. In the CI run on a fresh
+clone of the commit that set the regulation bench's first plateau (59 minutes in all) they took 17
+minutes (overhead) and 25, 27 and 41 minutes (load_step at slow_cold, typ and fast_hot); in the one
+before (67 minutes) 20, 29, 32 and 48 minutes.

@@ -56,20 +56,20 @@ itself for a deck with XSPICE devices. With trtol 1 and the other settings above
 ran 3 us at typ and at slow_cold. That costs about twice the time points of trtol 7, which is most
 of the speed that the other settings gained ("Run time of the transistor benches").
 
-Copies of the regulation bench at 0.45 V show how thin the margin above trtol 1 is. With 150 uA
-from the start, gear and trtol 3 ran through 1.3 us at typ, but trap with trtol 3 stopped at
-0.440 us at slow_cold, and trap with trtol 1 and reltol 5e-3 at 0.659 us at typ. With the bench's
-own loads, gear and trtol 3 stopped at 0.645 us at fast_hot; the eight runs of the other pairs of
-corner and setpoint (0.40, 0.45 and 0.50 V) were stopped by hand after five minutes, short of their
-3 us, with no stop until then. Two of these three stops, like the trtol 7 one above, lie where a
-dead-time trip fires a phase chain. The one at fast_hot fell 20.4 ns into a clk16 cycle, in a run of
-1 ns steps with no unit enabled, so there an edge in the vdd domain (ring, counter or shifters)
-fired inside a long step. Only the step controller keeps the steps short where a trip fires, so
-every setting that lets the steps grow brings the stop back. A circuit cannot bound every Newton
-iterate: a node of a few femtofarads that sees a milliampere of linearised current on a step of
-half a nanosecond moves by over a hundred volts in one iteration. What would remove the failure lies in the simulator (restart a failed step
-from the last accepted solution, or limit the iterates inside the compiled device models), and
-neither can be set from a deck.
+Copies of the regulation bench at 0.45 V show how thin the margin above trtol 1 is. With 150 uA from
+the start, gear and trtol 3 ran through 1.3 us at typ, but trap with trtol 3 stopped at 0.440 us at
+slow_cold, and trap with trtol 1 and reltol 5e-3 at 0.659 us at typ. With the bench's own loads,
+gear and trtol 3 stopped at 0.645 us at fast_hot; the eight runs of the other pairs of corner and
+setpoint (0.40, 0.45 and 0.50 V) were stopped by hand after five minutes, short of their 3 us, with
+no stop until then. Two of these three stops, like the trtol 7 one above, lie where a dead-time trip
+fires a phase chain. The one at fast_hot fell 20.4 ns into a clk16 cycle, in a run of 1 ns steps
+with no unit enabled, so there an edge in the vdd domain (ring, counter or shifters) fired inside a
+long step. Only the step controller keeps the steps short where a trip fires, so every setting that
+lets the steps grow brings the stop back. A circuit cannot bound every Newton iterate: a node of a
+few femtofarads that sees a milliampere of linearised current on a step of half a nanosecond moves
+by over a hundred volts in one iteration. What would remove the failure lies in the simulator
+(restart a failed step from the last accepted solution, or limit the iterates inside the compiled
+device models), and neither can be set from a deck.
 
 A variant of sc_driver with one gate stage for S3 and S4 instead of two (64 devices fewer) was
 tried. With it, runs of signoff's configuration with the run limits raised stopped at 4.19 us
@@ -86,5 +86,15 @@ adc_bridge and a flip-flop on its output, ran through 320 decisions near balance
 corners with trtol 7, and with trtol 1, which ngspice sets once XSPICE devices are present, without
 a stop. So its regeneration alone does not cause the stops that fall after clk_cmp in the top; what
 it meets there (vdd on the decap, vset on the DAC, the long quiet steps of mid-ph2) is not narrowed
-down. This note stays open until every bench of the whole top runs through with the benches'
-settings.
+down.
+
+A step limit does not cure it either. The same whole deck with a maximum step of 0.5 ns stopped
+earlier, at 4.735 us, 47.7 ns into the clk16 cycle, where the comparator decides; the steps there
+had grown only to 0.31 ns, set by the truncation error, so the limit did not act there. With a limit
+of 0.25 ns the variant's regulation deck at 0.45 V ran past its stop at 4.86 us to the 5 us asked
+for (1,551 s with three runs on the machine). A regeneration whose exponential grows from microvolts
+gives the truncation error nothing to see until the latch snaps inside a step of a few hundred
+picoseconds, of the order of the latch's own time constant, where Newton on the linearised latch can
+diverge; this reading fits the stops after clk_cmp but was not proved. These were hand-made copies
+of signoff's run folders. This note stays open until every bench of the whole top runs through with
+the benches' settings.

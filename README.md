@@ -101,7 +101,7 @@ commit whose bench gave the same deck there.
 
 CI (`bash .ci/run`) runs every bench that a row uses, at every corner and sample. It stops the
 regulation, startup and whole runs after 5 minutes (15 with signoff's patience), because each needs
-35 minutes to 2.5 hours, so those rows stay open in `signoff/pending` with their cost; "Run time of
+34 minutes to 2.5 hours, so those rows stay open in `signoff/pending` with their cost; "Run time of
 the transistor benches" has the figures. A run of `.ci/run` on a fresh clone of the commit "Give
 the regulation bench's first plateau the time vset takes to settle from code 0; ...", with an empty
 HOME, took 59 minutes (3,513 s) and ended SIGNOFF OPEN: lock PASS, faults PASS (the planted
