@@ -92,9 +92,12 @@ A step limit does not cure it either. The same whole deck with a maximum step of
 earlier, at 4.735 us, 47.7 ns into the clk16 cycle, where the comparator decides; the steps there
 had grown only to 0.31 ns, set by the truncation error, so the limit did not act there. With a limit
 of 0.25 ns the variant's regulation deck at 0.45 V ran past its stop at 4.86 us to the 5 us asked
-for (1,551 s with three runs on the machine). A regeneration whose exponential grows from microvolts
-gives the truncation error nothing to see until the latch snaps inside a step of a few hundred
-picoseconds, of the order of the latch's own time constant, where Newton on the linearised latch can
-diverge; this reading fits the stops after clk_cmp but was not proved. These were hand-made copies
-of signoff's run folders. This note stays open until every bench of the whole top runs through with
-the benches' settings.
+for (1,551 s with three runs on the machine), and the committed whole deck with 0.25 ns ran past
+both of its stops to the 8 us asked for (44,985 points, 2,909 s, most of it with the machine to
+itself, about 1.7 times the cost a simulated microsecond without the limit). One run each is no
+proof that 0.25 ns always holds, and a step limit only hides the failure. A regeneration whose
+exponential grows from microvolts gives the truncation error nothing to see until the latch snaps
+inside a step of a few hundred picoseconds, of the order of the latch's own time constant, where
+Newton on the linearised latch can diverge; this reading fits the stops after clk_cmp but was not
+proved. These were hand-made copies of signoff's run folders. This note stays open until every bench
+of the whole top runs through with the benches' settings.
