@@ -155,17 +155,19 @@ cut's speed is not met, because trtol must stay at 1 while the stall above is op
 Where the points go
 -------------------
 
-In the 1 us slice from reset at typ, 60 % of the accepted points lay in the first 5 ns after each
-edge of clk16 (about 60 after the rising edge, where ph2 ends and ph1 starts, and 50 after the
-falling one), 12 % in the 5 ns after clk_cmp, and 23 % were steps at the 1 ns limit that
-``.tran 1n`` sets. A larger limit saves those points but not their iterations: with a 10 ns limit a
-1.3 us copy of the regulation bench took 11 % fewer points and 1 % fewer iterations.
+In the 1 us slice from reset at typ (the speed table's run with the benches' settings, repeated with
+the phase and clock nodes saved; schematic), 60 % of the accepted points lay in the first 5 ns after
+each edge of clk16 (about 60 after the rising edge, where ph2 ends and ph1 starts, and 50 after the
+falling one), 12 % in the 5 ns after clk_cmp, and 23 % were steps at the 1 ns limit that ``.tran
+1n`` sets. A larger limit saves those points but not their iterations: with a 10 ns limit a 1.3 us
+copy of the regulation bench took 11 % fewer points and 1 % fewer iterations.
 
 Settings tried against the stall
 --------------------------------
 
-The same 1.3 us copy of the regulation bench (typ, 0.45 V, 150 uA from the start, so vdd fell to
-about 0.36 V), each run on its own folder with up to nine runs on the eight cores. Only points,
+The same 1.3 us copy of the regulation bench (a hand-made copy of signoff's deck on this circuit,
+schematic; typ, 0.45 V, 150 uA from the start, so vdd fell to about 0.36 V), each run on its own
+folder with up to nine runs on the eight cores. Only points,
 iterations and where a run stopped compare across rows.
 
 .. list-table:: regulation bench copy, 1.3 us at typ
@@ -182,7 +184,7 @@ iterations and where a run stopped compare across rows.
    * - itl4 6
      - 4,460
      - 23,727
-     - ran through, the same run: no point needed more than 6 iterations
+     - ran through, identical to the benches' run, so itl4 either never bound or was not read
    * - vntol 1e-4, abstol 1e-9
      - 4,438
      - 22,705

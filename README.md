@@ -72,8 +72,9 @@ command. `build/long.toml` is the sign-off configuration with its run limits rai
 in its output folder). Up to ten runs shared the machine's eight cores, so the wall times are
 those of a loaded machine. The regulation bench gives its first plateau more time at 0.50 V since
 the failure note "The first plateau at 0.50 V measured the start, not the limit cycle"; its decks at
-0.40 and 0.45 V are the same as before, and the run at 0.40 V was made from a copy of the previous
-commit whose bench gave the same deck there.
+0.40 and 0.45 V are the same as before. The runs at 0.40 and 0.50 V were made from a copy of the
+previous commit (the same circuit) carrying this regulation bench, at 0.40 V in an earlier draft of
+it that gives the same deck there.
 
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
