@@ -158,8 +158,8 @@ Where the points go
 In the 1 us slice from reset at typ (the speed table's run with the benches' settings, repeated with
 the phase and clock nodes saved; schematic), 60 % of the accepted points lay in the first 5 ns after
 each edge of clk16 (about 60 after the rising edge, where ph2 ends and ph1 starts, and 50 after the
-falling one), 12 % in the 5 ns after clk_cmp, and 23 % were steps at the 1 ns limit that ``.tran
-1n`` sets. A larger limit saves those points but not their iterations: with a 10 ns limit a 1.3 us
+falling one), 12 % in the 5 ns after clk_cmp, and 23 % were steps at the 1 ns limit that
+``.tran 1n`` sets. A larger limit saves those points but not their iterations: with a 10 ns limit a 1.3 us
 copy of the regulation bench took 11 % fewer points and 1 % fewer iterations.
 
 Settings tried against the stall
