@@ -4,7 +4,7 @@ PYTHON ?= python3
 BUILD := build
 RTL := rtl/wurmep_ctrl_cosim.sv rtl/wurmep_ctrl.sv
 
-.PHONY: all rtl test check signoff typical figures long-config speed accuracy clean
+.PHONY: all rtl test check signoff typical figures long-config speed accuracy probe-model clean
 
 all: rtl
 
@@ -46,6 +46,13 @@ speed: rtl
 
 accuracy:
 	$(PYTHON) tools/slice_runs.py accuracy $(CORNERS)
+
+# A copy of the kit's PSP103 that prints each Newton iterate beyond 3 V, for
+# tools/stall_probe.py (failure note on the solver stall). Never used by the benches.
+probe-model: $(BUILD)/probe/psp103.osdi
+
+$(BUILD)/probe/psp103.osdi: tools/probe_model.sh
+	sh tools/probe_model.sh $(BUILD)/probe
 
 clean:
 	rm -rf $(BUILD)

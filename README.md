@@ -130,6 +130,7 @@ SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is
 | `make check` | the test command: builds from source, runs the pytest suite, then `signoff run signoff/wurmep.toml` whole |
 | `make test` | the pytest suite alone |
 | `make speed`, `make accuracy` | the cost of a 1 us slice of the whole bench with the first cut's and the current integration settings, and the power stage against a tight reference (`CORNERS=typ` for one corner) |
+| `make probe-model`, then `python3 tools/stall_probe.py FOLDER` | reruns a run folder of `signoff sim` with a copy of the kit's PSP103 that prints every Newton iterate beyond 3 V, and lists where the solver diverged (`--stop 2u` shortens the run, `--command "set xtrtol=7"` adds a control line) |
 
 ## Layout of the repository
 
@@ -138,8 +139,8 @@ SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is
 | `spice/` | one leaf block a file, and the top `wurmep.sp` with the controller as a d_cosim instance |
 | `rtl/` | the controller in SystemVerilog and its d_cosim shell |
 | `benches/` | the ngspice benches, the shared bench frame and the tile pipeline that loads the whole bench |
-| `wurmep/` | measurements in Python, and the cycle-level iteration of the regulation loop |
-| `tests/` | pytest cases, with their waveform inputs in `tests/cases/` |
+| `wurmep/` | measurements in Python, the cycle-level iteration of the regulation loop, and the reader of the probe model's log |
+| `tests/` | pytest cases, with their waveform and log inputs in `tests/cases/` |
 | `sweeps/` | design sweeps run by hand, with their results in `doc/` |
 | `signoff/` | the sign-off configuration, the copy of the locked limits, and the pending list |
 | `doc/` | the design review, sweep results, run times and design failures |
