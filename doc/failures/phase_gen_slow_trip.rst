@@ -37,9 +37,44 @@ and vds on all of them, and ``show`` of every linear resistor NaN for its curren
 command after a run that ends normally gives finite values. So a Newton iterate on the long step
 overflowed an exponential inside a device evaluation; the NaN then fills the whole solution through
 the linear solve, and since the retry starts from that iterate, no shorter step can converge. This
-replaces the guess above that the retries merely diverge: they start from NaN. Which node first
-overshot is not known, because the stop leaves nothing finite to read. These were hand-made copies
-of signoff's run folders, kept outside the repository.
+replaces the guess above that the retries merely diverge: they start from NaN. These were
+hand-made copies of signoff's run folders, kept outside the repository.
+
+**Where Newton diverges.** The stop leaves nothing finite to read, so the same deck was rerun with a
+copy of the kit's PSP103 that prints every Newton iterate it is evaluated at with more than 3 V
+across a terminal pair (``make probe-model`` and ``tools/stall_probe.py``; the copy computes what
+the kit's build computes). It stopped at the same instant, 0.7215 us. A second copy that printed
+every evaluation inside the last nanosecond gave the whole sequence:
+
+- Along the dead-time ramp the truncation error let the steps double from 0.17 to 0.67 ns. From
+  the point before the ph2 edge, tries of 1.04, 0.59 and 0.43 ns converged and were rejected for
+  their truncation error, each starting from the solution of the try before it. A try of 0.37 ns
+  was accepted, ending halfway up the edge (ph2_0 at 0.70 V, the gate of S4 in unit 0 at 0.66 V).
+- The next try, 0.35 ns from that accepted solution, diverged in four iterations. In the
+  second, the driver of unit 0 put 26.5 V on the gate of S4 and the switches of that unit 22 V on
+  their nodes. In the third, vdd stood at about 1.4 V (the decap sits behind 0.2 Ohm), and in the
+  fourth the internal nodes of the replica counter's flip-flops jumped to 2e5 V and then 1.4e38 V.
+  From there every value was NaN, and the shorter retries (each of 100 iterations, down to
+  1.25e-20 s) started from it.
+
+So the divergence starts where a gate drives a node of a few femtofarads on a long step: on a step
+of 0.35 ns such a node has a capacitive conductance of a few microsiemens against the 100 uS of its
+driver, so each stage of the linearised chain has a gain of 20 or more, and a fraction of a volt at
+the row line becomes tens of volts two stages on. The kit's OSDI models take such an iterate as it
+is, where ngspice's own MOS models would limit the change of their terminal voltages in one
+iteration, and a flip-flop evaluated at a wild supply then overflows.
+
+Such divergences are common and usually harmless. In the 0.72 us of this run, 87 tries had an
+iterate beyond 3 V. 63 began in the comparator, 44 of them in its clock chain (clk, clkn, clkd and
+track, nodes of 1 to 2 fF) as clk_cmp rose or fell and the rest in its latch and output gates while
+it decided. 16 began in phase_gen's gates, 3 in the array and the rest in the shifters, counter and
+drivers. All but the last recovered, some from 270 V. A run stops only when a try
+diverges far enough for an exponential to overflow. Neither 40 fF on the comparator-clock trip
+output and 30 fF on the dead-time trip output (the whole bench at typ then stopped at 0.66 us with
+trtol 7) nor a smaller chgtol with trtol 7 (1e-15 to 1e-17: 145, 61 and 51 such tries in 1.3 us,
+at 17,706, 23,872 and 30,233 iterations, where the benches' settings take 23,727) removed them.
+A try runs up to 100 iterations in this build, and itl4 = 4 and 6 gave the same 14,650 iterations
+and the same stop as the default, so itl4 does not set that limit.
 
 **Fix in the circuit.** Both trips are now short-channel inverters (L = 0.13 um, 0.5 and 0.3 um
 wide, trip near mid-rail as before), whose output starts to move well before mid-rail, and the two
