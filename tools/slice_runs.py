@@ -373,26 +373,38 @@ def print_settings(settings_list):
     print()
 
 
+def run_pairs(corners, table, pair_of_settings, simulate_one):
+    """Each corner with both settings, one run after the other."""
+    pairs = []
+    for name in corners or table:
+        pair = []
+        for settings in pair_of_settings:
+            run = simulate_one(name, table[name], settings)
+            pair.append(run)
+            print(f"{name} {settings.name}: {run.wall:.1f} s, {reach_text(run)}", file=sys.stderr, flush=True)
+        pairs.append(pair)
+    return pairs
+
+
 def speed(root, corners):
     config, work, cells, include, lines = prepare(root, WHOLE)
     body, stop = deck_body(lines, SLICE)
-    table = corner_table(config)
-    runs, rows = [], []
     old, new = Settings("old", OLD, []), project_settings(root, config)
     print_settings([old, new])
-    for name in corners or table:
-        pair = []
-        for settings in (old, new):
-            title = f"{WHOLE} for {SLICE * 1e6:g} us at {name}, {settings.name} settings"
-            deck = run_deck(title, table[name], {"activity": 1}, body, settings, include)
-            run = simulate(work / f"whole_{name}_{settings.name}", deck, cells, work / "spice", stop, name, settings.name)
-            pair.append(run)
-            print(f"{name} {settings.name}: {run.wall:.1f} s, {reach_text(run)}", file=sys.stderr, flush=True)
-        runs += pair
+
+    def slice_run(name, corner, settings):
+        title = f"{WHOLE} for {SLICE * 1e6:g} us at {name}, {settings.name} settings"
+        deck = run_deck(title, corner, {"activity": 1}, body, settings, include)
+        return simulate(work / f"whole_{name}_{settings.name}", deck, cells, work / "spice", stop, name, settings.name)
+
+    pairs = run_pairs(corners, corner_table(config), (old, new), slice_run)
+    rows = []
+    for pair in pairs:
         ratio = f"{speed_ratio(pair[0].wall, pair[1].wall):.2f}" if all(run.complete for run in pair) else "-"
         for run, shown in zip(pair, ("", ratio)):
             rows.append([run.corner, run.settings, f"{run.wall:.1f}", run.accepted, run.iterations, reach_text(run), shown])
     print_table(["corner", "settings", "wall s", "points", "iterations", f"reached {SLICE * 1e6:g} us", "old/new wall"], rows)
+    runs = [run for pair in pairs for run in pair]
     print_problems(runs)
     return all(run.complete for run in runs)
 
@@ -400,20 +412,18 @@ def speed(root, corners):
 def accuracy(root, corners):
     config, work, cells, include, lines = prepare(root, POWER_STAGE)
     body, stop = deck_body(lines)
-    table = corner_table(config)
-    runs, rows, differences = [], [], []
     reference, new = Settings("reference", REFERENCE, []), project_settings(root, config)
     print_settings([reference, new])
-    for name in corners or table:
-        pair = []
-        for settings in (reference, new):
-            title = f"{POWER_STAGE} at {name}, {settings.name} settings"
-            deck = run_deck(title, table[name], {}, body, settings, include)
-            run = simulate(work / f"power_stage_{name}_{settings.name}", deck, cells, work / "spice", stop, name,
-                           settings.name, ("charge_pc", "vdd_mean"))
-            pair.append(run)
-            print(f"{name} {settings.name}: {run.wall:.1f} s, {reach_text(run)}", file=sys.stderr, flush=True)
-        runs += pair
+
+    def power_stage_run(name, corner, settings):
+        title = f"{POWER_STAGE} at {name}, {settings.name} settings"
+        deck = run_deck(title, corner, {}, body, settings, include)
+        return simulate(work / f"power_stage_{name}_{settings.name}", deck, cells, work / "spice", stop, name,
+                        settings.name, ("charge_pc", "vdd_mean"))
+
+    pairs = run_pairs(corners, corner_table(config), (reference, new), power_stage_run)
+    rows, differences = [], []
+    for pair in pairs:
         for run in pair:
             measured = run.measures or {}
             charge = f"{measured['charge_pc']:.5f}" if measured else "-"
@@ -422,14 +432,15 @@ def accuracy(root, corners):
         if all(run.measures for run in pair):
             charge = charge_difference_pct(pair[0].measures["charge_pc"], pair[1].measures["charge_pc"])
             vdd = vdd_difference_mv(pair[0].measures["vdd_mean"], pair[1].measures["vdd_mean"])
-            differences.append([name, f"{charge:+.3f}", "yes" if abs(charge) <= CHARGE_LIMIT_PCT else "no",
+            differences.append([pair[0].corner, f"{charge:+.3f}", "yes" if abs(charge) <= CHARGE_LIMIT_PCT else "no",
                                 f"{vdd:+.3f}", "yes" if abs(vdd) <= VDD_LIMIT_MV else "no"])
         else:
-            differences.append([name, "-", "-", "-", "-"])
+            differences.append([pair[0].corner, "-", "-", "-", "-"])
     print_table(["corner", "settings", "wall s", "points", "iterations", "complete", "charge/cycle pC", "mean vdd V"], rows)
     print()
     print_table(["corner", "charge new-ref %", f"within {CHARGE_LIMIT_PCT:g} %", "vdd new-ref mV", f"within {VDD_LIMIT_MV:g} mV"],
                 differences)
+    runs = [run for pair in pairs for run in pair]
     print_problems(runs)
     return all(run.complete and run.measures for run in runs)
 

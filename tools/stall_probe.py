@@ -15,7 +15,7 @@ from wurmep import probe  # noqa: E402
 PROBE = ROOT / "build" / "probe"
 
 
-def prepare(source, target, stop, commands):
+def prepare(source, target, stop, commands, max_step=None):
     deck = source / "run.sp"
     if not deck.is_file():
         raise probe.ProbeError(f"{deck}: no such file")
@@ -31,6 +31,16 @@ def prepare(source, target, stop, commands):
         text, found = re.subn(r"(?m)^\.param tstop = .*$", f".param tstop = {stop}", text)
         if found != 1:
             raise probe.ProbeError(f"{deck}: no single '.param tstop' line to change")
+
+    if max_step:
+        match = re.search(r"(?m)^\.tran +(\S+) +(\S+)(?: +(\S+))?(?: +(\S+))? *$", text)
+        if not match:
+            raise probe.ProbeError(f"{deck}: no .tran line of the form '.tran STEP STOP [START [MAX]]'")
+        line = f".tran {match[1]} {match[2]} {match[3] or 0} {max_step}"
+        text = text[:match.start()] + line + text[match.end():]
+
+    if len(re.findall(r"(?m)^\.control", text)) != 1:
+        raise probe.ProbeError(f"{deck}: expected exactly one .control section")
 
     # the deck's own output is not needed, only the reached time and the cost
     control = "\n".join([*commands, "run", "let probe_reached = time[length(time) - 1]",
@@ -48,6 +58,7 @@ def main():
     parser.add_argument("--stop", help="new value of the deck's tstop, for example 2u")
     parser.add_argument("--command", action="append", default=[],
                         help="a control line run before 'run', for example 'set xtrtol=7'")
+    parser.add_argument("--max-step", help="a maximum time step for the .tran line, for example 0.25n")
     parser.add_argument("--name", help="folder name under build/probe/runs")
     args = parser.parse_args()
 
@@ -57,7 +68,7 @@ def main():
         if shutil.which("ngspice") is None:
             raise probe.ProbeError("ngspice is not on PATH")
         target = PROBE / "runs" / (args.name or args.folder.resolve().name)
-        prepare(args.folder, target, args.stop, args.command)
+        prepare(args.folder, target, args.stop, args.command, args.max_step)
         with open(target / "probe.log", "w") as log:
             subprocess.run(["stdbuf", "-oL", "-eL", "ngspice", "-b", "run.sp"], cwd=target,
                            stdout=log, stderr=subprocess.STDOUT, check=False)
