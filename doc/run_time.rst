@@ -16,13 +16,17 @@ The benches use gear with reltol 2e-3, abstol 1e-10 and vntol 1e-5 (``benches/fr
 keep trtol at 1, which ngspice chooses itself for a deck with XSPICE devices. The first cut used
 reltol 1e-3, abstol 1e-11 and vntol 1e-6 with the same trtol.
 
-A trtol of 7 (``set xtrtol=7``) halves the time points, but with it the whole bench still stopped
-with "timestep too small" within 0.4 to 1.6 us at every corner, each time where the dead-time trip
-of phase_gen fires the ph1 chain. The failure note "Solver stalls where a slow, high-gain trip fires
-the ph1 chain" gives the mechanism and the change made to phase_gen. With trtol 1 the whole bench
-ran 3 us at typ (10,875 points, 61,133 iterations) and at slow_cold (10,165 points) without a stop.
-These 3 us runs were hand-made copies of signoff's run folders, one thread each, with up to nine
-runs sharing the eight cores, and took 14 to 16 minutes.
+A trtol of 7 (``set xtrtol=7``) takes about 2.3 times fewer iterations, but runs stop more often
+with it. In earlier runs the whole bench stopped with "timestep too small" within 0.4 to 1.6 us at
+every corner, each time where the dead-time trip of phase_gen fires the ph1 chain (the failure note
+"Solver stalls where a slow, high-gain trip fires the ph1 chain"). In later runs of the same circuit
+4 us of the whole bench (activity 0) ran through at all three corners with trtol 7 (typ 6,691
+points and 34,959 iterations, slow_cold 6,577 and 35,824, fast_hot 9,056 and 69,180, in 545, 568 and
+1,061 s with up to ten runs on the eight cores), while a 1.3 us copy of the regulation bench stopped
+at 0.72 us. With trtol 1 the whole bench ran 3 us at typ (10,875 points, 61,133 iterations) and at
+slow_cold (10,165 points), and stopped at 7.67 us in a longer run at typ. So stops come at both
+settings, and the benches keep trtol 1. These were hand-made copies of signoff's run folders, one
+thread each.
 
 Accuracy
 --------
@@ -230,6 +234,95 @@ No relaxed setting was tried over the length of a whole bench at every corner, a
 each would need that before it could stand, and the ones that lengthen the steps are the ones that
 stopped.
 
+Step limits, read with the probe model
+--------------------------------------
+
+``tools/stall_probe.py`` reruns a deck with a copy of the kit's PSP103 that prints each Newton
+iterate beyond 3 V (failure note on the solver stall). The tries it reports in the array and the
+drivers are the ones that matter, because a wild iterate there drives amperes into vdd and the
+flip-flops on vdd then overflow. A step limit removes those tries, and costs little where trtol 1
+holds the steps short anyway.
+
+.. list-table:: regulation bench copy, 1.3 us at typ (as above), through the probe model
+   :header-rows: 1
+
+   * - Settings (the benches' unless named)
+     - Points
+     - Iterations
+     - Tries beyond 3 V
+     - Of them in array and drivers
+     - Outcome
+   * - the benches'
+     - 3,976
+     - 23,506
+     - 216
+     - 22 (up to 8.7 V)
+     - ran through
+   * - maximum step 0.5 ns
+     - 5,499
+     - 25,753
+     - 155
+     - 14 (up to 7.4 V)
+     - ran through
+   * - maximum step 0.25 ns
+     - 7,677
+     - 28,905
+     - 47
+     - none
+     - ran through
+   * - trtol 7, maximum step 0.25 ns
+     - 5,957
+     - 20,267
+     - 107
+     - 9 (up to 10 V)
+     - ran through
+   * - trtol 7
+     - 834 to the stop
+     - 14,786 to the stop
+     - 87
+     - 5, the last one to 1.4e38 V
+     - stopped at 0.7215 us
+
+.. list-table:: whole bench, activity 0, the first 3 us, through the probe model
+   :header-rows: 1
+
+   * - Corner and settings
+     - Points
+     - Iterations
+     - Tries beyond 3 V
+     - Of them in array and drivers
+   * - typ, maximum step 0.25 ns
+     - 16,619
+     - 64,593
+     - 177
+     - 1 (3.9 V)
+   * - slow_cold, maximum step 0.25 ns
+     - 14,923
+     - 48,335
+     - 57
+     - none
+   * - typ, trtol 7, maximum step 0.25 ns
+     - 13,456
+     - 46,192
+     - 237
+     - 16 (up to 15 V)
+   * - slow_cold, trtol 7, maximum step 0.25 ns
+     - 13,135
+     - 37,988
+     - 141
+     - none
+   * - fast_hot, trtol 7, maximum step 0.25 ns
+     - 13,885
+     - 62,319
+     - 380
+     - 104 (up to 6.3 V)
+
+All of these ran through. With the benches' settings and no limit, 3 us of the whole bench took
+61,133 iterations at typ (above), so a 0.25 ns limit costs about 6 % there. These were hand-made
+copies of signoff's run folders, schematic, with up to ten runs on the eight cores. No setting here
+is used by the benches, because a step limit hides the stall rather than removes it, and the note
+stays open.
+
 Cost of CI
 ----------
 
@@ -260,7 +353,11 @@ The regulation rows need 27 runs of 7.3, 12.3 and 9.3 us (at 0.40, 0.45 and 0.50
 six runs of 24 to 29 us and the startup rows three runs of 12 us. At 4 to 8 minutes a simulated
 microsecond these 36 runs need about 40 hours of one core, so CI (90 minutes on eight cores) stops
 them after 5 minutes, which signoff's default patience of 3 makes 15, and their rows stay in the
-pending list. The overhead and load_step runs fit and run to their end. In the CI run on a fresh
+pending list. Even at trtol 7, were it safe, the 36 runs would need about 22 hours of one core
+(136, 142 and 265 s a simulated microsecond at typ, slow_cold and fast_hot, from the 4 us runs
+above), about twice the twelve core-hours of CI, and the whole bench at slow_cold alone (29 us)
+about 70 minutes, over the 45 minutes allowed a run. The overhead and load_step runs fit and run to
+their end. In the CI run on a fresh
 clone of the commit that set the regulation bench's first plateau (59 minutes in all) they took 17
 minutes (overhead) and 25, 27 and 41 minutes (load_step at slow_cold, typ and fast_hot); in the one
 before (67 minutes) 20, 29, 32 and 48 minutes.
