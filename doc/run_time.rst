@@ -301,6 +301,11 @@ holds the steps short anyway.
      - 48,335
      - 57
      - none
+   * - fast_hot, maximum step 0.25 ns
+     - 20,252
+     - 99,941
+     - 251
+     - 19 (up to 8.8 V)
    * - typ, trtol 7, maximum step 0.25 ns
      - 13,456
      - 46,192
@@ -318,7 +323,8 @@ holds the steps short anyway.
      - 104 (up to 6.3 V)
 
 All of these ran through. With the benches' settings and no limit, 3 us of the whole bench took
-61,133 iterations at typ (above), so a 0.25 ns limit costs about 6 % there. These were hand-made
+61,133 iterations at typ (above), so a 0.25 ns limit costs about 6 % there. At fast_hot, where the
+gates are fastest, 0.25 ns still left 19 tries in the drivers, all of them recovered. These were hand-made
 copies of signoff's run folders, schematic, with up to ten runs on the eight cores. No setting here
 is used by the benches, because a step limit hides the stall rather than removes it, and the note
 stays open.

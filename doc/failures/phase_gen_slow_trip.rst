@@ -139,7 +139,8 @@ proved. These were hand-made copies of signoff's run folders.
 Read with the probe model (the tables in "Run time of the transistor benches"), a 0.25 ns limit
 removed the tries that diverge in the array and drivers at typ and slow_cold, where the stops
 start, for about 6 % more iterations on the whole bench at typ, while the comparator's clock chain
-still diverged and recovered as before. A step limit keeps the long steps away from the power
+still diverged and recovered as before. At fast_hot 19 such tries remained in 3 us, all mild (up to
+8.8 V) and recovered. A step limit keeps the long steps away from the power
 stage's edges, but it does not remove the cause, which lies in how the simulator treats the kit's
 compiled models: an iterate is taken as it comes, without the limiting of ngspice's own MOS models,
 and a failed try is retried from where it diverged. This note stays open until every bench of the
