@@ -103,12 +103,13 @@ it that gives the same deck there.
 CI (`bash .ci/run`) runs every bench that a row uses, at every corner and sample. It stops the
 regulation, startup and whole runs after 5 minutes (15 with signoff's patience), because each needs
 34 minutes to 2.5 hours, so those rows stay open in `signoff/pending` with their cost; "Run time of
-the transistor benches" has the figures. A run of `.ci/run` on a fresh clone of the commit "Give
-the regulation bench's first plateau the time vset takes to settle from code 0; ...", with an empty
-HOME, took 59 minutes (3,513 s) and ended SIGNOFF OPEN: lock PASS, faults PASS (the planted
-level-shifter fault caught), spec OPEN with level_shifter, overhead, step_undershoot and
-step_recovery met with the figures above (load_step 25, 27 and 41 minutes at slow_cold, typ and
-fast_hot; overhead 17 minutes) and every other row in `signoff/pending`. Later commits change only
+the transistor benches" has the figures. A run of `.ci/run` on a fresh clone of the commit "Record
+what step limits and trtol 7 do to the divergences and the cost, read with the probe model", with
+an empty HOME and two long
+runs of the whole bench sharing the machine, took 62 minutes (3,731 s) and ended SIGNOFF OPEN: lock
+PASS, faults PASS (the planted level-shifter fault caught), spec OPEN with level_shifter, overhead,
+step_undershoot and step_recovery met with the figures above (overhead 20 minutes, load_step about
+45 minutes at fast_hot) and every other row in `signoff/pending`. Later commits change only
 documents.
 
 The regulation loop's law was fixed on the cycle-level iteration of the charge balance
