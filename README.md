@@ -109,8 +109,8 @@ an empty HOME and two long
 runs of the whole bench sharing the machine, took 62 minutes (3,731 s) and ended SIGNOFF OPEN: lock
 PASS, faults PASS (the planted level-shifter fault caught), spec OPEN with level_shifter, overhead,
 step_undershoot and step_recovery met with the figures above (overhead 20 minutes, load_step about
-45 minutes at fast_hot) and every other row in `signoff/pending`. Later commits change only
-documents.
+45 minutes at fast_hot) and every other row in `signoff/pending`. Later commits change documents
+and add pytest cases for the stall probe (`make test`: 124 passed); CI was not run again on them.
 
 The regulation loop's law was fixed on the cycle-level iteration of the charge balance
 (`wurmep/loop.py`, a model, not the transistors): over the three corners and one or two cycles of
