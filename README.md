@@ -97,7 +97,7 @@ it that gives the same deck there.
 | loop_stability | at most 25 mV | 6.5 mV peak-to-peak at 20 uA | typ, 0.40 V | the same run |
 | vdd_error_500 | within 15 mV | -2.85 mV at 20 uA, -1.17 mV at 100 uA (worst -2.85 mV) | typ, 0.50 V | the same command with `--at vset=0.50` (48 min) |
 | loop_stability | at most 25 mV | 10.3 mV peak-to-peak at 20 uA | typ, 0.50 V | the same run |
-| function_tt, function, rank_high, rank_low | within 15 mV, rank agrees | no figure: at activity 0 the run stopped with "timestep too small" at 7.67 us after 39 min; the run at activity 1 was stopped by hand after 80 minutes, at an unknown point short of its 24 us, to free the cores for CI | typ | `signoff sim build/long.toml whole --corner typ` |
+| function_tt, function, rank_high, rank_low | within 15 mV, rank agrees | no figure of the bench: with the benches' settings the run at activity 0 stopped with "timestep too small" at 7.67 us. Two runs with a 0.25 ns step limit added (not the benches' settings) reached 24 us without a stop, but the second window had not closed by then, so the bench now stops itself after ranking and runs up to 27 us (failure note "The whole bench ended before its second window closed"). Up to 24 us they gave a mean error of -0.51 and -0.66 mV (activity 0) and -0.93 and -1.66 mV (activity 1) in the two windows, the second one incomplete | typ | copies of `signoff sim build/long.toml whole --corner typ` with `.tran 1n {tstop} 0 0.25n`, 2.6 and 2.8 hours |
 | startup, the regulation rows at slow_cold and fast_hot, the whole bench at slow_cold and fast_hot, and mismatch | as specified | not run on this circuit outside CI | | |
 
 CI (`bash .ci/run`) runs every bench that a row uses, at every corner and sample. It stops the
