@@ -69,8 +69,22 @@ def test_a_max_step_replaces_the_old_one(tmp_path, probe_build):
 
 def test_two_control_sections_are_refused(tmp_path, probe_build):
     twice = DECK.replace(".end\n", ".control\nrun\n.endc\n.end\n")
-    with pytest.raises(ProbeError, match="exactly one .control"):
+    with pytest.raises(ProbeError, match="more than one .control"):
         stall_probe.prepare(folder_with(tmp_path, twice), tmp_path / "out", None, [])
+
+
+def test_deck_without_control_gets_one_before_its_end(tmp_path, probe_build):
+    plain = DECK[:DECK.index(".control")] + ".end\n"
+    target = tmp_path / "out"
+    stall_probe.prepare(folder_with(tmp_path, plain), target, None, ["set xtrtol=7"])
+    text = (target / "run.sp").read_text()
+    assert text.endswith(".control\nset xtrtol=7\nrun\nlet probe_reached = time[length(time) - 1]\n"
+                         "print probe_reached\nrusage all\nquit\n.endc\n.end\n")
+
+
+def test_deck_without_control_or_end_is_refused(tmp_path, probe_build):
+    with pytest.raises(ProbeError, match="no .control section and no .end"):
+        stall_probe.prepare(folder_with(tmp_path, DECK[:DECK.index(".control")]), tmp_path / "out", None, [])
 
 
 def test_stop_without_tstop_is_refused(tmp_path, probe_build):

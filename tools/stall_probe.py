@@ -39,15 +39,19 @@ def prepare(source, target, stop, commands, max_step=None):
         line = f".tran {match[1]} {match[2]} {match[3] or 0} {max_step}"
         text = text[:match.start()] + line + text[match.end():]
 
-    if len(re.findall(r"(?m)^\.control", text)) != 1:
-        raise probe.ProbeError(f"{deck}: expected exactly one .control section")
+    sections = len(re.findall(r"(?m)^\.control", text))
+    if sections > 1:
+        raise probe.ProbeError(f"{deck}: more than one .control section")
 
     # the deck's own output is not needed, only the reached time and the cost
     control = "\n".join([*commands, "run", "let probe_reached = time[length(time) - 1]",
                          "print probe_reached", "rusage all", "quit"])
-    text, found = re.subn(r"(?ms)^\.control\n.*?^\.endc", f".control\n{control}\n.endc", text, count=1)
-    if found != 1:
-        raise probe.ProbeError(f"{deck}: no .control section")
+    if sections == 1:
+        text = re.sub(r"(?ms)^\.control\n.*?^\.endc", lambda _: f".control\n{control}\n.endc", text, count=1)
+    else:
+        text, found = re.subn(r"(?m)^\.end\s*\Z", lambda _: f".control\n{control}\n.endc\n.end\n", text)
+        if found != 1:
+            raise probe.ProbeError(f"{deck}: no .control section and no .end line to put one before")
     (target / "run.sp").write_text(text)
     shutil.copy(PROBE / "spiceinit", target / ".spiceinit")
 
