@@ -64,6 +64,15 @@ the row line becomes tens of volts two stages on. The kit's OSDI models take suc
 is, where ngspice's own MOS models would limit the change of their terminal voltages in one
 iteration, and a flip-flop evaluated at a wild supply then overflows.
 
+The power stage is not the only way in. The regulation bench at slow_cold with the benches' own
+settings (runs of signoff's configuration with the run limits raised) stopped at 0.927 us at 0.50
+V and at 2.490 us at 0.45 V, both 52.4 ns into the clk16 cycle, where the comparator decides at
+that corner, while the run at 0.40 V went through its 7.3 us. Through the probe model the stop at
+0.50 V began in the comparator's set-reset latch (the gate of xmrn1) and ran out to 3.4e15 V in the
+cross-coupled level shifters on vin, so there the cascade went from one regenerative stage into
+others on the same supply. With a 0.25 ns step limit both decks ran 3 us, past their stops, with
+40 and 60 tries beyond 3 V and none beyond 12 V.
+
 Such divergences are common and usually harmless. In the 0.72 us of this run, 87 tries had an
 iterate beyond 3 V. 63 began in the comparator, 44 of them in its clock chain (clk, clkn, clkd and
 track, nodes of 1 to 2 fF) as clk_cmp rose or fell and the rest in its latch and output gates while
