@@ -73,7 +73,8 @@ cross-coupled level shifters on vin, so there the cascade went from one regenera
 others on the same supply. With a 0.25 ns step limit both decks ran 3 us, past their stops, with
 40 and 60 tries beyond 3 V and none beyond 12 V.
 
-Such divergences are common and usually harmless. In the 0.72 us of this run, 87 tries had an
+Such divergences are common and usually harmless. In the 0.72 us of the trtol 7 regulation copy
+above, 87 tries had an
 iterate beyond 3 V. 63 began in the comparator, 44 of them in its clock chain (clk, clkn, clkd and
 track, nodes of 1 to 2 fF) as clk_cmp rose or fell and the rest in its latch and output gates while
 it decided. 16 began in phase_gen's gates, 3 in the array and the rest in the shifters, counter and
@@ -94,7 +95,8 @@ comparator ran 10 us at all three corners, and the power stage 3 us at all three
 reltol 1e-3 and trtol 7, where each had stopped before.
 
 **What is still open.** With trtol 7 the whole bench still stopped (1.56 us at typ, 1.38 us at
-slow_cold, 0.377 us at fast_hot, each again at the dead-time trip), and a smaller chgtol (1e-16)
+slow_cold, 0.377 us at fast_hot, each again at the dead-time trip; later runs of the same
+circuit went through 4 us, "Run time of the transistor benches"), and a smaller chgtol (1e-16)
 did not help (0.94 us at slow_cold). The benches therefore keep trtol at 1, which ngspice chooses
 itself for a deck with XSPICE devices. With trtol 1 and the other settings above the whole bench
 ran 3 us at typ and at slow_cold. That costs about twice the time points of trtol 7, which is most
