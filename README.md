@@ -116,8 +116,10 @@ an empty HOME and two long
 runs of the whole bench sharing the machine, took 62 minutes (3,731 s) and ended SIGNOFF OPEN: lock
 PASS, faults PASS (the planted level-shifter fault caught), spec OPEN with level_shifter, overhead,
 step_undershoot and step_recovery met with the figures above (overhead 20 minutes, load_step about
-45 minutes at fast_hot) and every other row in `signoff/pending`. Later commits change documents
-and add pytest cases for the stall probe (`make test`: 124 passed); CI was not run again on them.
+45 minutes at fast_hot) and every other row in `signoff/pending`. Later commits add pytest cases
+and a control-block fallback to the stall probe (`make test`: 126 passed), make the whole bench
+stop itself after ranking (its deck was checked to start under `signoff sim`; CI stops it after 5
+minutes as before), and change documents. CI was not run again on them.
 
 The regulation loop's law was fixed on the cycle-level iteration of the charge balance
 (`wurmep/loop.py`, a model, not the transistors): over the three corners and one or two cycles of
@@ -134,7 +136,7 @@ SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is
 
 | Command | What it does |
 |---|---|
-| `make typical` | builds the controller and runs the whole circuit with the tile pipeline at the typical corner, printing its figures (about two hours) |
+| `make typical` | builds the controller and runs the whole circuit with the tile pipeline at the typical corner, printing its figures (about three hours; with the benches' settings it can stop with "timestep too small", failure note "Solver stalls where a slow, high-gain trip fires the ph1 chain") |
 | `make check` | the test command: builds from source, runs the pytest suite, then `signoff run signoff/wurmep.toml` whole |
 | `make test` | the pytest suite alone |
 | `make speed`, `make accuracy` | the cost of a 1 us slice of the whole bench with the first cut's and the current integration settings, and the power stage against a tight reference (`CORNERS=typ` for one corner) |
