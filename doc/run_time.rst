@@ -238,10 +238,12 @@ Step limits, read with the probe model
 --------------------------------------
 
 ``tools/stall_probe.py`` reruns a deck with a copy of the kit's PSP103 that prints each Newton
-iterate beyond 3 V (failure note on the solver stall). The tries it reports in the array and the
-drivers are the ones that matter, because a wild iterate there drives amperes into vdd and the
-flip-flops on vdd then overflow. A step limit removes those tries, and costs little where trtol 1
-holds the steps short anyway.
+iterate beyond 3 V (failure note on the solver stall). The tries that end a run are those that
+reach another regenerative stage: a wild iterate in the array and drivers drives amperes into vdd,
+whose flip-flops then overflow, and at slow_cold one in the comparator's output latch reached the
+level shifters. A 0.25 ns step limit removed the tries in the power stage at typ and slow_cold,
+carried the two regulation decks that had stopped at slow_cold past their stops, and costs little
+where trtol 1 holds the steps short anyway.
 
 .. list-table:: regulation bench copy, 1.3 us at typ (as above), through the probe model
    :header-rows: 1
