@@ -103,7 +103,7 @@ it that gives the same deck there.
 | vdd_error_400 | within 15 mV | -0.36 mV at 20 uA, -2.26 mV at 200 uA (worst -2.26 mV) | fast_hot, 0.40 V | the same command with `--corner fast_hot` (40 min) |
 | ripple | at most 25 mV | 17.7 mV peak-to-peak at 200 uA | fast_hot, 0.40 V | the same run |
 | loop_stability | at most 25 mV | 6.6 mV peak-to-peak at 20 uA | fast_hot, 0.40 V | the same run |
-| vdd_error_500 | within 15 mV | +0.01 mV at 20 uA, -0.98 mV at 100 uA (worst -0.98 mV) | fast_hot, 0.50 V | the same command with `--corner fast_hot --at vset=0.50` (95 min) |
+| vdd_error_500 | within 15 mV | +0.01 mV at 20 uA, -0.98 mV at 100 uA (worst -0.98 mV) | fast_hot, 0.50 V | the same command with `--corner fast_hot --at vset=0.50` (94 min) |
 | loop_stability | at most 25 mV | 5.9 mV peak-to-peak at 20 uA | fast_hot, 0.50 V | the same run |
 | vdd_error_450, vdd_error_500, efficiency, and ripple and loop_stability there | as above | no figure: the runs stopped with "timestep too small" at 2.49 us (0.45 V) and 0.93 us (0.50 V) | slow_cold | the same command with `--at vset=0.45` and `--at vset=0.50` |
 | function_tt, function, rank_high, rank_low | within 15 mV, rank agrees | no figure of the bench: with the benches' settings the run at activity 0 stopped with "timestep too small" at 7.67 us. Two runs with a 0.25 ns step limit added (not the benches' settings) reached 24 us without a stop, but the second window had not closed by then, so the bench now stops itself after ranking and runs up to 27 us (failure note "The whole bench ended before its second window closed"). Up to 24 us they gave a mean error of -0.51 and -0.66 mV (activity 0) and -0.93 and -1.66 mV (activity 1) in the two windows, the second one incomplete | typ | copies of `signoff sim build/long.toml whole --corner typ` with `.tran 1n {tstop} 0 0.25n`, 2.6 and 2.8 hours |
