@@ -26,7 +26,7 @@ points and 34,959 iterations, slow_cold 6,577 and 35,824, fast_hot 9,056 and 69,
 at 0.72 us. With trtol 1 the whole bench ran 3 us at typ (10,875 points, 61,133 iterations) and at
 slow_cold (10,165 points), and stopped at 7.67 us in a longer run at typ. So stops come at both
 settings, and the benches keep trtol 1. These were hand-made copies of signoff's run folders, one
-thread each.
+thread each, on the schematic.
 
 Accuracy
 --------

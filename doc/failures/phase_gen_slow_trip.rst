@@ -43,7 +43,7 @@ hand-made copies of signoff's run folders, kept outside the repository.
 **Where Newton diverges.** The stop leaves nothing finite to read, so the same deck was rerun with a
 copy of the kit's PSP103 that prints every Newton iterate it is evaluated at with more than 3 V
 across a terminal pair (``make probe-model`` and ``tools/stall_probe.py``; the copy computes what
-the kit's build computes). It stopped at the same instant, 0.7215 us. A second copy that printed
+the kit's build computes; schematic, typ). It stopped at the same instant, 0.7215 us. A second copy that printed
 every evaluation inside the last nanosecond gave the whole sequence:
 
 - Along the dead-time ramp the truncation error let the steps double from 0.17 to 0.67 ns. From
