@@ -3,8 +3,9 @@
 PYTHON ?= python3
 BUILD := build
 RTL := rtl/wurmep_ctrl_cosim.sv rtl/wurmep_ctrl.sv
+CONFIG := signoff/wurmep.toml
 
-.PHONY: all rtl test check signoff typical figures long-config speed accuracy probe-model clean
+.PHONY: all rtl test check signoff typical whole figures driver counter speed accuracy clean
 
 all: rtl
 
@@ -22,22 +23,30 @@ test: rtl
 	$(PYTHON) -m pytest -q tests
 
 signoff: rtl
-	signoff run signoff/wurmep.toml
+	signoff run $(CONFIG)
 
 check: test signoff
 
-# the long runs, with the run limits raised in a copy of the configuration
-long-config:
-	$(PYTHON) tools/long_config.py
+# a newcomer's first run: regulation at 0.45 V and the typical corner
+typical: rtl
+	signoff sim $(CONFIG) regulation --corner typ --samples 0 --at vset=0.45
 
-typical: rtl long-config
-	signoff sim $(BUILD)/long.toml whole --corner typ
+# the whole circuit with the tile pipeline at the typical corner, both activities
+whole: rtl
+	signoff sim $(CONFIG) whole --corner typ
 
-figures: rtl long-config
-	signoff sim $(BUILD)/long.toml regulation --corner typ --samples 0 --at vset=0.40,0.45,0.50
-	for bench in load_step startup overhead level_shift counter; do \
-	  signoff sim $(BUILD)/long.toml $$bench --corner typ --samples 0 || exit 1; \
+figures: rtl
+	signoff sim $(CONFIG) regulation --corner typ --samples 0 --at vset=0.40,0.45,0.50
+	for bench in load_step startup overhead level_shift; do \
+	  signoff sim $(CONFIG) $$bench --corner typ --samples 0 || exit 1; \
 	done
+
+# benches that no row names, so CI does not run them
+driver:
+	signoff sim $(CONFIG) driver_timing --corner slow_cold,fast_hot
+
+counter:
+	signoff sim $(CONFIG) counter --corner typ,slow_cold,fast_hot
 
 # Cost of a 1 us slice of the whole bench with the first cut's and the current integration
 # settings, and the power stage's figures against tight settings. CORNERS=typ runs one corner.
@@ -46,13 +55,6 @@ speed: rtl
 
 accuracy:
 	$(PYTHON) tools/slice_runs.py accuracy $(CORNERS)
-
-# A copy of the kit's PSP103 that prints each Newton iterate beyond 3 V, for
-# tools/stall_probe.py (failure note on the solver stall). Never used by the benches.
-probe-model: $(BUILD)/probe/psp103.osdi
-
-$(BUILD)/probe/psp103.osdi: tools/probe_model.sh
-	sh tools/probe_model.sh $(BUILD)/probe
 
 clean:
 	rm -rf $(BUILD)

@@ -1,4 +1,4 @@
-Inputs of the measurement tests, written for them: waveform files in the layout that ngspice's `wrdata` writes with `wr_singlescale` and `wr_vecnames`, and ngspice logs.
+Inputs of the measurement tests, written for them: waveform files in the layout that ngspice's `wrdata` writes with `wr_singlescale` and `wr_vecnames`.
 
 | file | content |
 |---|---|
@@ -6,5 +6,3 @@ Inputs of the measurement tests, written for them: waveform files in the layout 
 | truncated.txt | the same, cut at 0.6 us |
 | garbled.txt | the same, with one value that does not parse |
 | no_clock.txt | the vdd column alone |
-| probe_stalled.log | an ngspice log of the probe build of PSP103, cut down: one record of the operating point, three episodes (the last one the stall), one range warning of r3_cmc |
-| probe_clean.log | the same for a run that ended normally, with no episode |
