@@ -197,27 +197,41 @@ def test_missed_edges_ignores_power_up_words():
     assert measure.missed_edges(true, spurious) == 2
 
 
-def clk16_and_enables(time, stray_unit=None, stray_cycles=()):
-    """clk16 at 1.2 V and 32 enables that take a new thermometer code at each rising edge.
+def group_pattern(units):
+    """The group code of N units, groups of 1, 1, 2, 4, 8 and 16, group 0 first."""
+    if units == 32:
+        return [1] * 6
+    return [0] + [(units >> bit) & 1 for bit in range(5)]
 
-    Cycle c enables (7 c) mod 33 units. For 10 ns after the edge every other unit is high, which
-    only a read near the edge sees, and stray_unit is forced high through the cycles listed.
+
+def clk16_and_groups(time, stray_group=None, stray_cycles=(), illegal_cycles=()):
+    """clk16 at 1.2 V, the six group bits and their held copies, a new code at each rising edge.
+
+    Cycle c enables (7 c) mod 33 units. For 10 ns after the edge every code bit is high, which
+    only a read near the edge sees, and the held copies follow 3 ns late. The held copy of
+    stray_group is inverted through stray_cycles, and group 0 alone is forced high through
+    illegal_cycles in both the code and its copy.
     """
     clock = 1.2 * ((time * 16e6) % 1 < 0.5)
     cycle = np.floor(time * 16e6).astype(int)
-    units = (7 * cycle) % 33
-    settling = (time * 16e6) % 1 < 10e-9 * 16e6
-    enables = {}
-    for unit in range(32):
-        level = unit < units
-        level = np.where(settling, unit % 2 == 1, level)
-        if unit == stray_unit:
-            level = level | np.isin(cycle, stray_cycles)
-        enables[f"v(xwurmep.en{unit})"] = 1.2 * level
-    return clock, enables
+    phase = (time * 16e6) % 1
+    patterns = np.array([group_pattern(units) for units in range(33)])
+    codes = patterns[(7 * cycle) % 33].T.astype(bool)
+    codes[0] |= np.isin(cycle, illegal_cycles)
+    settled = np.where(phase < 10e-9 * 16e6, True, codes)
+    held = np.where(phase < 3e-9 * 16e6, patterns[(7 * (cycle - 1)) % 33].T.astype(bool), codes)
+    if stray_group is not None:
+        held[stray_group] ^= np.isin(cycle, stray_cycles)
+    columns = {}
+    for group in range(6):
+        columns[f"v(xwurmep.en{group})"] = 1.2 * settled[group]
+    for group in range(6):
+        columns[f"v(xwurmep.xphase.hold{group})"] = 1.2 * held[group]
+    return clock, columns
 
 
-def write_whole(folder, rank, ranked=1, codes=(4, 16), cycles=(80, 160), stray_unit=None, stray_cycles=()):
+def write_whole(folder, rank, ranked=1, codes=(4, 16), cycles=(80, 160), stray_group=None, stray_cycles=(),
+                marked=(0, 0)):
     """Two windows of 8 us: 1.2 V at 30 uA into the array at 0.42 V, then 40 uA at 0.48 V.
 
     The replica runs at 10 MHz in the first window and 20 MHz in the second, so the energy per
@@ -233,7 +247,7 @@ def write_whole(folder, rank, ranked=1, codes=(4, 16), cycles=(80, 160), stray_u
     phase = np.cumsum(frequency) * 5e-9
     clock = vdd * ((phase % 1) < 0.5)
     window = 1.2 * (first | second)
-    clk16, enables = clk16_and_enables(time, stray_unit, stray_cycles)
+    clk16, enables = clk16_and_groups(time, stray_group, stray_cycles)
     columns = {
         "time": time, "v(vdd)": vdd, "i(varray)": current, "v(vin)": np.full_like(time, 1.2),
         "v(tile_clk)": clock, "v(window)": window, "v(rank)": np.full_like(time, 1.2 * rank),
@@ -244,8 +258,8 @@ def write_whole(folder, rank, ranked=1, codes=(4, 16), cycles=(80, 160), stray_u
     (folder / "whole.txt").write_text("\n".join(rows) + "\n")
     log = [
         "decap = 1e-09", "first_setpoint = 4.2e-01", "second_setpoint = 4.8e-01",
-        f"window code={codes[0]} sum=600 cycles={cycles[0]} energy=7200000 marked=0",
-        f"window code={codes[1]} sum=800 cycles={cycles[1]} energy=8000000 marked=0",
+        f"window code={codes[0]} sum=600 cycles={cycles[0]} energy=7200000 marked={marked[0]}",
+        f"window code={codes[1]} sum=800 cycles={cycles[1]} energy=8000000 marked={marked[1]}",
     ]
     (folder / "run.log").write_text("\n".join(log) + "\n")
 
@@ -304,54 +318,87 @@ def test_post_whole_counts_replica_cycles(tmp_path, monkeypatch, capsys):
     assert found["cycles_controller_second"] == "80" and found["cycles_counted_second"] == "160"
 
 
-def test_thermometer_errors_known_cycles():
-    time = np.arange(0, 20e-6, 5e-9)
-    clock, enables = clk16_and_enables(time)
-    levels = list(enables.values())
-    assert measure.thermometer_errors(time, clock, levels, 1.2) == 0
-    # unit 24 high above a low unit in cycles 5, 40, 41 and 200; in cycle 4 it is high anyway
-    clock, enables = clk16_and_enables(time, stray_unit=24, stray_cycles=[4, 5, 40, 41, 200])
-    assert measure.thermometer_errors(time, clock, list(enables.values()), 1.2) == 4
-    # read at the falling edges, mid-cycle falls on the rising edges, where the enables move
-    assert measure.thermometer_errors(time, 1.2 - clock, levels, 1.2) > 100
-    # an enable at half the supply is no level at all
-    levels[0] = np.full_like(time, 0.6)
-    assert measure.thermometer_errors(time, clock, levels, 1.2) == len(measure.mid_cycles(time, clock, 0.6))
+def test_group_pattern_sums_to_the_count():
+    sizes = [1, 1, 2, 4, 8, 16]
+    patterns = {tuple(group_pattern(units)) for units in range(33)}
+    assert len(patterns) == 33
+    assert all(sum(size * bit for size, bit in zip(sizes, group_pattern(units))) == units for units in range(33))
 
 
-def test_thermometer_errors_order_of_units():
+def group_levels(columns):
+    return ([columns[f"v(xwurmep.en{group})"] for group in range(6)],
+            [columns[f"v(xwurmep.xphase.hold{group})"] for group in range(6)])
+
+
+def test_group_code_errors_known_cycles():
     time = np.arange(0, 20e-6, 5e-9)
-    clock, enables = clk16_and_enables(time)
-    # the same levels with unit 0 taken as the top unit
-    levels = list(enables.values())[::-1]
+    clock, columns = clk16_and_groups(time)
+    codes, holds = group_levels(columns)
+    assert measure.group_code_errors(time, clock, codes, holds, 1.2) == 0
+    # group 4's held copy wrong in cycles 5, 40, 41 and 200
+    clock, columns = clk16_and_groups(time, stray_group=4, stray_cycles=[5, 40, 41, 200])
+    assert measure.group_code_errors(time, clock, *group_levels(columns), 1.2) == 4
+    # group 0 on without the others in cycles 3 and 9, unless the count was 32 there anyway
+    clock, columns = clk16_and_groups(time, illegal_cycles=[3, 9])
+    assert measure.group_code_errors(time, clock, *group_levels(columns), 1.2) == 2
+    # read at the falling edges, mid-cycle falls on the rising edges, where the code moves
+    assert measure.group_code_errors(time, 1.2 - clock, codes, holds, 1.2) > 100
+    # a bit at half the supply is no level at all
+    codes = list(codes)
+    codes[5] = np.full_like(time, 0.6)
+    assert measure.group_code_errors(time, clock, codes, holds, 1.2) == len(measure.mid_cycles(time, clock, 0.6))
+
+
+def test_group_code_errors_order_of_groups():
+    time = np.arange(0, 20e-6, 5e-9)
+    clock, columns = clk16_and_groups(time)
+    codes, holds = group_levels(columns)
+    # the bits taken with group 5 first: group 0's place then holds the 16-unit bit
     cycles = np.floor(measure.mid_cycles(time, clock, 0.6) * 16e6).astype(int)
-    partial = np.count_nonzero(((7 * cycles) % 33 > 0) & ((7 * cycles) % 33 < 32))
-    assert measure.thermometer_errors(time, clock, levels, 1.2) == partial
+    patterns = np.array([group_pattern((7 * cycle) % 33) for cycle in cycles])
+    wrong = np.count_nonzero(patterns[:, 5].astype(bool) & ~np.all(patterns.astype(bool), axis=1))
+    assert measure.group_code_errors(time, clock, codes[::-1], holds[::-1], 1.2) == wrong
 
 
-def test_thermometer_errors_needs_input():
+def test_group_code_errors_needs_input():
     time = np.arange(0, 1e-6, 5e-9)
-    clock, enables = clk16_and_enables(time)
-    levels = list(enables.values())
+    clock, columns = clk16_and_groups(time)
+    codes, holds = group_levels(columns)
     with pytest.raises(MeasureError):
-        measure.thermometer_errors(time[:10], clock[:10], [value[:10] for value in levels], 1.2)
+        measure.group_code_errors(time[:10], clock[:10], [value[:10] for value in codes], [value[:10] for value in holds], 1.2)
     with pytest.raises(MeasureError):
-        measure.thermometer_errors(time, clock, [levels[0][:-1]] + levels[1:], 1.2)
+        measure.group_code_errors(time, clock, [codes[0][:-1]] + codes[1:], holds, 1.2)
     with pytest.raises(MeasureError):
-        measure.thermometer_errors(time, clock, [], 1.2)
+        measure.group_code_errors(time, clock, codes[:5], holds, 1.2)
 
 
 def test_post_whole_enables(tmp_path, monkeypatch, capsys):
     write_whole(tmp_path, rank=1)
     code, found = whole_figures(tmp_path, monkeypatch, capsys)
     assert code == 0 and found["enable_errors"] == "0"
-    write_whole(tmp_path, rank=1, stray_unit=29, stray_cycles=[10, 11, 12])
+    write_whole(tmp_path, rank=1, stray_group=2, stray_cycles=[10, 11, 12])
     code, found = whole_figures(tmp_path, monkeypatch, capsys)
     assert code == 1 and found["enable_errors"] == "3"
-    # an enable missing from the waveform file
-    text = (tmp_path / "whole.txt").read_text().replace("v(xwurmep.en31)", "v(xwurmep.en99)", 1)
+    # a held level missing from the waveform file
+    text = (tmp_path / "whole.txt").read_text().replace("v(xwurmep.xphase.hold5)", "v(xwurmep.xphase.hold9)", 1)
     (tmp_path / "whole.txt").write_text(text)
     assert whole_figures(tmp_path, monkeypatch, capsys)[0] == 1
+
+
+@pytest.mark.parametrize("marked", [(1, 0), (0, 1)])
+def test_post_whole_fails_on_a_marked_window(tmp_path, monkeypatch, capsys, marked):
+    write_whole(tmp_path, rank=1, marked=marked)
+    code, found = whole_figures(tmp_path, monkeypatch, capsys)
+    assert code == 1
+    assert found["rank_ok"] == "1"
+
+
+def test_post_whole_prints_expected_and_reported_rank(tmp_path, monkeypatch, capsys):
+    # the second window is cheaper per cycle (2.4 against 3.6 pJ), so 1 is expected
+    write_whole(tmp_path, rank=0)
+    code, found = whole_figures(tmp_path, monkeypatch, capsys)
+    assert code == 0
+    assert found["rank_expected"] == "1" and found["rank"] == "0" and found["rank_ok"] == "0"
 
 
 def counts_from(start, counts=16):
@@ -453,3 +500,60 @@ def test_post_counter_bad_files_fail(tmp_path, damage, reason):
         (tmp_path / "counter.txt").write_text("\n".join(damage(lines)) + "\n")
     with pytest.raises(MeasureError, match=reason):
         post.counter(tmp_path, {"supply_level": 0.45})
+
+
+# group enable retiming
+
+def square(time, edges, low=0.0, high=1.2):
+    """A waveform that rises and falls at the given (rise, fall) pairs, 0.1 ns edges."""
+    points_time, points_value = [0.0], [low]
+    for rise, fall in edges:
+        points_time += [rise, rise + 0.1e-9, fall, fall + 0.1e-9]
+        points_value += [low, high, high, low]
+    return np.interp(time, points_time, points_value)
+
+
+def test_pulses_known_widths():
+    time = np.linspace(0, 200e-9, 20001)
+    value = square(time, [(10e-9, 40e-9), (100e-9, 105e-9)])
+    found = measure.pulses(time, value, 0.6)
+    assert len(found) == 2
+    assert found[0][1] - found[0][0] == pytest.approx(30e-9, abs=0.02e-9)
+    assert found[1][1] - found[1][0] == pytest.approx(5e-9, abs=0.02e-9)
+
+
+def test_pulses_drop_a_pulse_cut_by_the_end():
+    time = np.linspace(0, 100e-9, 10001)
+    value = square(time, [(10e-9, 20e-9), (90e-9, 150e-9)])
+    assert len(measure.pulses(time, value, 0.6)) == 1
+
+
+@pytest.mark.parametrize("short_first", [True, False])
+def test_pulse_shortfalls_find_the_sliver_in_either_place(short_first):
+    reference = [(0e-9, 30e-9), (62.5e-9, 92.5e-9)]
+    sliver = (20e-9, 30e-9) if short_first else (82.5e-9, 92.5e-9)
+    whole = (62.5e-9, 92.5e-9) if short_first else (0e-9, 30e-9)
+    test = [sliver, whole] if short_first else [whole, sliver]
+    shortfalls = measure.pulse_shortfalls(test, reference)
+    assert max(shortfalls) == pytest.approx(20e-9)
+    assert min(shortfalls) == pytest.approx(0.0)
+
+
+def test_pulse_shortfalls_reject_a_pulse_without_reference():
+    with pytest.raises(MeasureError, match="overlaps 0"):
+        measure.pulse_shortfalls([(40e-9, 50e-9)], [(0e-9, 30e-9)])
+
+
+def test_capture_window_stops_at_the_first_late_edge():
+    clock = np.arange(0, 10) * 62.5e-9
+    # edges 1, 2 and 3 ns after the clock; the phase starts 2.5 ns after each clock edge,
+    # so the 3 ns edge waits a cycle, and a later 1.5 ns edge that was taken does not count
+    enables = np.array([62.5e-9 + 1e-9, 187.5e-9 + 2e-9, 312.5e-9 + 3e-9, 437.5e-9 + 1.5e-9])
+    phases = clock[1:] + 2.5e-9
+    assert measure.capture_window(clock, enables, phases) == pytest.approx(2e-9)
+    assert measure.capture_window(clock, enables[::-1], phases) == pytest.approx(2e-9)
+
+
+def test_capture_window_needs_an_edge():
+    with pytest.raises(MeasureError):
+        measure.capture_window(np.array([0.0, 62.5e-9]), np.array([]), np.array([]))

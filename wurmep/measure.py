@@ -128,23 +128,88 @@ def mid_cycles(time, clock, threshold):
     return (edges[:-1] + edges[1:]) / 2
 
 
-def thermometer_errors(time, clock, enables, supply):
-    """Clock cycles in which the enables, read at mid-cycle, are not a thermometer code.
+def falling_edges(time, value, threshold, start=None, stop=None):
+    """Times at which value falls through threshold."""
+    return rising_edges(time, -value, -threshold, start, stop)
 
-    enables[k] is the enable of unit k. A cycle is wrong when some enable is high
-    while one below it is low, or when any enable sits between 30 % and 70 % of
-    supply at the read.
+
+def pulses(time, value, threshold):
+    """(start, end) of every whole high pulse, from a rise to the next fall."""
+    rises = rising_edges(time, value, threshold)
+    falls = falling_edges(time, value, threshold)
+    result = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if len(later):
+            result.append((float(rise), float(later[0])))
+    return result
+
+
+def pulse_shortfalls(test, reference):
+    """For each pulse of test, how much shorter it is than the reference pulse it overlaps.
+
+    A test pulse that overlaps no reference pulse raises MeasureError, because the phase
+    then came where the always-enabled group had none.
     """
-    if len(enables) < 2:
-        raise MeasureError(f"{len(enables)} enables, a thermometer code needs two or more")
-    if any(len(value) != len(time) for value in enables):
-        raise MeasureError("an enable has a different length from the time axis")
+    shortfalls = []
+    for start, end in test:
+        overlapping = [(other_start, other_end) for other_start, other_end in reference
+                       if other_start < end and start < other_end]
+        if len(overlapping) != 1:
+            raise MeasureError(f"the pulse at {start * 1e9:.2f} ns overlaps {len(overlapping)} reference pulses")
+        other_start, other_end = overlapping[0]
+        shortfalls.append((other_end - other_start) - (end - start))
+    return shortfalls
+
+
+def capture_window(clock_edges, enable_edges, phase_starts):
+    """The latest enable edge after a clock edge that still starts the phase in that cycle.
+
+    Each enable edge is placed after the clock edge before it. It counts as taken in its own
+    cycle when a phase pulse starts between that clock edge and the next. The window is the
+    largest such offset below which every edge was taken in its own cycle.
+    """
+    if len(clock_edges) < 2 or not len(enable_edges):
+        raise MeasureError("no enable edge inside a whole clock cycle")
+    offsets = []
+    for edge in enable_edges:
+        before = clock_edges[clock_edges <= edge]
+        after = clock_edges[clock_edges > edge]
+        if not len(before) or not len(after):
+            continue
+        taken = np.any((phase_starts > before[-1]) & (phase_starts < after[0]) & (phase_starts > edge))
+        offsets.append((edge - before[-1], bool(taken)))
+    if not offsets:
+        raise MeasureError("no enable edge inside a whole clock cycle")
+    offsets.sort()
+    window = 0.0
+    for offset, taken in offsets:
+        if not taken:
+            break
+        window = offset
+    return window
+
+
+def group_code_errors(time, clock, codes, holds, supply):
+    """Clock cycles in which the group code, or what the drivers hold of it, is wrong at mid-cycle.
+
+    codes[g] is the controller's bit for group g (groups of 1, 1, 2, 4, 8 and 16 units) and
+    holds[g] the retimed level that gates the group's phases. A cycle is wrong when a level sits
+    between 30 % and 70 % of supply, when group 0 is on without every other group (the one
+    pattern of N = 32), or when a group's held level differs from its code.
+    """
+    if len(codes) != 6 or len(holds) != 6:
+        raise MeasureError(f"{len(codes)} code bits and {len(holds)} held bits, six of each are needed")
+    if any(len(value) != len(time) for value in [*codes, *holds]):
+        raise MeasureError("a group signal has a different length from the time axis")
     instants = mid_cycles(time, clock, supply / 2)
-    levels = np.array([np.interp(instants, time, value) for value in enables])
+    levels = np.array([np.interp(instants, time, value) for value in [*codes, *holds]])
     undefined = np.any((levels > 0.3 * supply) & (levels < 0.7 * supply), axis=0)
     high = levels > supply / 2
-    gap_below = np.any(high[1:] & ~high[:-1], axis=0)
-    return int(np.count_nonzero(undefined | gap_below))
+    code, held = high[:6], high[6:]
+    illegal = code[0] & ~np.all(code, axis=0)
+    unequal = np.any(code != held, axis=0)
+    return int(np.count_nonzero(undefined | illegal | unequal))
 
 
 def energy_per_cycle(time, vin, array_current, vdd, tile_clk, start, stop, decap, threshold):

@@ -44,11 +44,20 @@ def windows_of(log):
 def load_step(folder, found):
     vset = need(found, "setpoint")
     step = need(found, "step_time")
-    data = measure.read_wrdata(folder / "load_step.txt", ["v(vdd)"], stop=step + 3e-6)
-    recovery = measure.settle_time(data["time"], data["v(vdd)"], vset, 15e-3, step)
+    release = need(found, "release_time")
+    data = measure.read_wrdata(folder / "load_step.txt", ["v(vdd)"], stop=release)
+    time, vdd = data["time"], data["v(vdd)"]
+    before = time <= release
+    recovery = measure.settle_time(time[before], vdd[before], vset, 15e-3, step)
     if recovery is None:
-        raise MeasureError("vdd is outside 15 mV of the setpoint at the end of the run")
-    return {"recovery_us": recovery * 1e6}
+        raise MeasureError("vdd is outside 15 mV of the setpoint when the load is released")
+    results = {"recovery_us": recovery * 1e6}
+    back = measure.settle_time(time, vdd, vset, 15e-3, release)
+    if back is None:
+        print(f"release: vdd still outside 15 mV of the setpoint {(time[-1] - release) * 1e6:.2f} us after the release")
+    else:
+        results["release_back_us"] = back * 1e6
+    return results
 
 
 def startup(folder, found):
@@ -98,10 +107,36 @@ def counter(folder, found, instances=16):
     return {"illegal_steps": illegal, "fewest_counts": shortest}
 
 
+def driver_timing(folder, found):
+    period = need(found, "cycle")
+    names = ["v(clk16_in)", "v(en0)", "v(g2_0)", "v(g3_0)", "v(g2_1)", "v(g3_1)"]
+    data = measure.read_wrdata(folder / "driver_timing.txt", names)
+    time = data["time"]
+    supply = float(np.max(data["v(clk16_in)"]))
+    half = supply / 2
+    ph1_test, ph1_reference = (measure.pulses(time, data[name], half) for name in ("v(g2_0)", "v(g2_1)"))
+    ph2_test, ph2_reference = (measure.pulses(time, data[name], half) for name in ("v(g3_0)", "v(g3_1)"))
+    cycles = round((time[-1] - time[0]) / period)
+    if len(ph2_reference) < cycles - 2:
+        raise MeasureError(f"the always-enabled group had {len(ph2_reference)} ph2 pulses in {cycles} cycles")
+    if not ph2_test:
+        raise MeasureError("the swept group never had a ph2 pulse")
+    clock_edges = measure.rising_edges(time, data["v(clk16_in)"], half)
+    enable_edges = measure.rising_edges(time, data["v(en0)"], half)
+    ph1_starts = np.array([start for start, _ in ph1_test])
+    return {
+        "ph2_shortfall_ns": max(measure.pulse_shortfalls(ph2_test, ph2_reference)) * 1e9,
+        "ph1_shortfall_ns": max(measure.pulse_shortfalls(ph1_test, ph1_reference)) * 1e9,
+        "ph2_pulses": len(ph2_test),
+        "capture_ns": measure.capture_window(clock_edges, enable_edges, ph1_starts) * 1e9,
+    }
+
+
 def whole(folder, found, log, prescale=2):
-    enables = [f"v(xwurmep.en{unit})" for unit in range(32)]
+    code_bits = [f"v(xwurmep.en{group})" for group in range(6)]
+    held_bits = [f"v(xwurmep.xphase.hold{group})" for group in range(6)]
     names = ["v(vdd)", "i(varray)", "v(vin)", "v(tile_clk)", "v(window)", "v(rank)", "v(ranked)", "v(decap_node)",
-             "v(clk16_in)", *enables]
+             "v(clk16_in)", *code_bits, *held_bits]
     data = measure.read_wrdata(folder / "whole.txt", names)
     time = data["time"]
     supply = float(np.median(data["v(vin)"]))
@@ -143,6 +178,7 @@ def whole(folder, found, log, prescale=2):
     ranked = int(np.interp(end, time, data["v(ranked)"]) > supply / 2)
     compared_both = codes[:2] == [round((vset - 0.40) / 0.005) for vset in setpoints]
     results["rank"] = rank
+    results["rank_expected"] = int(energies[1] < energies[0])
     results["rank_ok"] = measure.rank_ok(energies[0], energies[1], rank, ranked and compared_both)
 
     # N_clk against the replica edges in the same window
@@ -156,11 +192,16 @@ def whole(folder, found, log, prescale=2):
             problems.append(f"the controller counted {entry[2]} replica cycles in the {label} window, "
                             f"the waveform {edges}")
 
-    # enables at the drivers
-    enable_errors = measure.thermometer_errors(time, data["v(clk16_in)"], [data[name] for name in enables], supply)
+    # group code at the controller and as the drivers hold it
+    enable_errors = measure.group_code_errors(time, data["v(clk16_in)"], [data[name] for name in code_bits],
+                                              [data[name] for name in held_bits], supply)
     results["enable_errors"] = enable_errors
     if enable_errors:
-        problems.append(f"in {enable_errors} clk16 cycles the enables were not a thermometer code")
+        problems.append(f"in {enable_errors} clk16 cycles the group code was wrong or not held by the drivers")
+
+    marked = [label for label, entry in zip(("first", "second"), (first, second)) if entry[4]]
+    if marked:
+        problems.append(f"the controller marked the {' and '.join(marked)} window")
 
     if problems:
         for name, value in results.items():
@@ -189,6 +230,8 @@ def main(argv):
             results = counter(folder, found)
         elif bench == "level_shift":
             results = level_shift(folder, found)
+        elif bench == "driver_timing":
+            results = driver_timing(folder, found)
         elif bench == "whole":
             results = whole(folder, found, log)
         else:
