@@ -1,5 +1,5 @@
 * common bench frame around the wurmep top: supplies, clocks, static words, tile decap
-* The deck sets code, code_after, code_time, search_time, search_level, vdd_start and the loads.
+* The deck sets code, code_after, search_time, search_level, vdd_start, vset_start and the loads.
 
 .param word = 'floor(vdd / 0.005 + 0.5)'
 .param vin_source_r = 0.05
@@ -22,12 +22,19 @@ rreset rst_src rst_n_in 1k
 vsearch search_src 0 pwl(0 0 {search_time} 0 '{search_time} + 1n' {search_level})
 rsearch search_src search_in 1k
 
-* setpoint code, which may change once at code_time, and the static Vin word
-vcode0 code0 0 pwl(0 '{vdd} * (floor(code / 1) - 2 * floor(code / 2))' {code_time} '{vdd} * (floor(code / 1) - 2 * floor(code / 2))' '{code_time} + 1n' '{vdd} * (floor(code_after / 1) - 2 * floor(code_after / 2))')
-vcode1 code1 0 pwl(0 '{vdd} * (floor(code / 2) - 2 * floor(code / 4))' {code_time} '{vdd} * (floor(code / 2) - 2 * floor(code / 4))' '{code_time} + 1n' '{vdd} * (floor(code_after / 2) - 2 * floor(code_after / 4))')
-vcode2 code2 0 pwl(0 '{vdd} * (floor(code / 4) - 2 * floor(code / 8))' {code_time} '{vdd} * (floor(code / 4) - 2 * floor(code / 8))' '{code_time} + 1n' '{vdd} * (floor(code_after / 4) - 2 * floor(code_after / 8))')
-vcode3 code3 0 pwl(0 '{vdd} * (floor(code / 8) - 2 * floor(code / 16))' {code_time} '{vdd} * (floor(code / 8) - 2 * floor(code / 16))' '{code_time} + 1n' '{vdd} * (floor(code_after / 8) - 2 * floor(code_after / 16))')
-vcode4 code4 0 pwl(0 '{vdd} * (floor(code / 16) - 2 * floor(code / 32))' {code_time} '{vdd} * (floor(code / 16) - 2 * floor(code / 32))' '{code_time} + 1n' '{vdd} * (floor(code_after / 16) - 2 * floor(code_after / 32))')
+* setpoint code, which moves to code_after while the node move is high, and the static Vin word
+* move rests low unless a deck drives it
+.param before0 = 'floor(code / 1) - 2 * floor(code / 2)' after0 = 'floor(code_after / 1) - 2 * floor(code_after / 2)'
+.param before1 = 'floor(code / 2) - 2 * floor(code / 4)' after1 = 'floor(code_after / 2) - 2 * floor(code_after / 4)'
+.param before2 = 'floor(code / 4) - 2 * floor(code / 8)' after2 = 'floor(code_after / 4) - 2 * floor(code_after / 8)'
+.param before3 = 'floor(code / 8) - 2 * floor(code / 16)' after3 = 'floor(code_after / 8) - 2 * floor(code_after / 16)'
+.param before4 = 'floor(code / 16) - 2 * floor(code / 32)' after4 = 'floor(code_after / 16) - 2 * floor(code_after / 32)'
+rmove move 0 1meg
+bcode0 code0 0 v = {vdd * before0} + {after0 - before0} * v(move)
+bcode1 code1 0 v = {vdd * before1} + {after1 - before1} * v(move)
+bcode2 code2 0 v = {vdd * before2} + {after2 - before2} * v(move)
+bcode3 code3 0 v = {vdd * before3} + {after3 - before3} * v(move)
+bcode4 code4 0 v = {vdd * before4} + {after4 - before4} * v(move)
 vword0 word0 0 '{vdd} * (floor(word / 1) - 2 * floor(word / 2))'
 vword1 word1 0 '{vdd} * (floor(word / 2) - 2 * floor(word / 4))'
 vword2 word2 0 '{vdd} * (floor(word / 4) - 2 * floor(word / 8))'
@@ -52,13 +59,15 @@ xwurmep vin vin_array 0 vdd vref clk16_in refclk_in rst_n_in search_in
 * the ring would otherwise rest at its balanced operating point
 .ic v(xwurmep.xreplica.n1)=0
 
-* start as after a long reset: the comparator's hold caps tracked vdd and vset at code 0,
-* otherwise their operating-point charge kicks vset by up to 70 mV at the first track
-.ic v(vdd)={vdd_start} v(xwurmep.vset)=0.40
-.ic v(xwurmep.xcomp.gp)={vdd_start} v(xwurmep.xcomp.gm)=0.40
+* start as after a long reset: the comparator's hold caps tracked vdd and vset, otherwise
+* their operating-point charge kicks vset by up to 70 mV at the first track
+.ic v(vdd)={vdd_start} v(xwurmep.vset)={vset_start}
+.ic v(xwurmep.xcomp.gp)={vdd_start} v(xwurmep.xcomp.gm)={vset_start}
 
 .model wurmep_ctrl_model d_cosim simulation="$ROOT/build/rtl/wurmep_ctrl_cosim.so"
 * rshunt lets the operating point converge at slow_cold, where the disabled units float.
-* trtol stays at 1, as ngspice sets it for a deck with XSPICE devices: with 7 the whole top still
-* stalls where the dead-time trip fires the ph1 chain ("Run time of the transistor benches").
-.options method=gear reltol=2e-3 abstol=1e-10 vntol=1e-5 rshunt=1e12
+* Every deck that includes this frame also caps its time step at 0.25 ns in its .tran line, and
+* the configuration sets xtrtol to 7. Without the cap a long Newton try across a fast edge can run
+* away to NaN with the kit's OSDI models, and ngspice retries from there until the run stops
+* (failure note "Solver stalls where a slow, high-gain trip fires the ph1 chain").
+.options method=trap reltol=2e-3 abstol=1e-10 vntol=1e-5 rshunt=1e12 klu

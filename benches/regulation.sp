@@ -1,28 +1,29 @@
 wurmep regulation: mean, ripple, efficiency and limit cycle over load plateaus
 
 .param code = 'floor((vset - 0.40) / 0.005 + 0.5)'
-.param search_time = 1 search_level = 0 code_after = code code_time = 1
-.param vdd_start = vset
+.param search_time = 1 search_level = 0 code_after = code
+.param vdd_start = vset vset_start = vset
 
 * load plateaus: 20 and 200 uA at 0.40 V, 20, 150 and 200 uA at 0.45 V, 20 and 100 uA at 0.50 V.
-* Each is measured over its last 2 us after 2 us to settle. The first starts from .ic at the
-* setpoint with the direct start, but vset settles from code 0 (0.40 V) to the setpoint in about
-* 2 us for each 0.1 V, and vdd follows it, so the first gets 1 us plus that time (3 us at 0.50 V).
+* The run starts from .ic at the setpoint with vset at its target, and each heavier plateau is
+* reached by a 1 us ramp. Every plateau is measured over 1 us once vdd has settled there. The
+* loop falls behind a ramp at 0.50 V and slow_cold, where 100 uA needs about 17 units, so the
+* wait after the ramp is longer there.
 .param mid_load = 'vset < 0.425 ? 200u : (vset < 0.475 ? 150u : 100u)'
 .param plateaus = 'vset < 0.425 ? 2 : (vset < 0.475 ? 3 : 2)'
 .param high_load = 'plateaus > 2.5 ? 200u : mid_load'
-* reset release, two synchroniser cycles and the start decision
-.param t0 = 0.3u
-.param span = 2u
-.param light_end = 't0 + 1u + 20u * (vset - 0.40) + span'
-.param mid_end = 'light_end + 2u + span'
-.param tstop = 'plateaus > 2.5 ? mid_end + 2u + span : mid_end'
+.param span = 1u
+.param ramp = 1u
+.param settle = 'vset > 0.475 ? 1u : 0.6u'
+.param light_end = 2.3u
+.param mid_end = 'light_end + ramp + settle + span'
+.param tstop = 'plateaus > 2.5 ? mid_end + ramp + settle + span : mid_end'
 .include benches/frame.inc
 
-iload vdd 0 pwl(0 20u {light_end} 20u '{light_end} + 0.1u' {mid_load} {mid_end} {mid_load} '{mid_end} + 0.1u' {high_load})
+iload vdd 0 pwl(0 20u {light_end} 20u '{light_end} + ramp' {mid_load} {mid_end} {mid_load} '{mid_end} + ramp' {high_load})
 
 .save v(vdd) i(vsupply) i(vreference) v(vin) v(vref)
-.tran 1n {tstop}
+.tran 1n {tstop} 0 0.25n
 
 .meas tran mean_light avg v(vdd) from='light_end - span' to={light_end}
 .meas tran mean_mid avg v(vdd) from='mid_end - span' to={mid_end}

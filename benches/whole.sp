@@ -1,16 +1,17 @@
-wurmep whole circuit with the tile pipeline: windows at 0.42 and then 0.48 V
+wurmep whole circuit with the tile pipeline: windows at 0.42 and 0.48 V
 
-.param code = 4 code_after = 16
+* The tile prefers 0.48 V at activity 0 everywhere, and at activity 1 too except at fast_hot
+* (tile load table). Activity 1 runs its setpoints from 0.48 to 0.42 V at typ and slow_cold, so
+* the expected rank differs between the activities at every corner. The corner is known here
+* only by its Vin.
+.param high_first = 'activity > 0.5 && vdd < 1.26 ? 1 : 0'
+.param code = 'high_first ? 16 : 4' code_after = 'high_first ? 4 : 16'
 .param search_time = 1 search_level = 0
-.param vdd_start = 0.42
-* The first window must close before the code moves, or the move aborts it. At slow_cold
-* each end of the 8 us window waits for a Gray move of up to two replica periods, 3 us at
-* 0.42 V, so the code moves later there. The corner is known here only by its Vin.
-.param code_time = 'vdd < 1.14 ? 17.5u : 12.5u'
-* The run ends when ranked rises after the second window. At typ that window opened 4.9 us
-* after the code moved and closed 8 us later, at about 25.5 us; at slow_cold each of its ends
-* can wait another 0.55 us for a Gray move at 0.48 V. tstop only bounds a run that never ranks.
-.param tstop = 'vdd < 1.14 ? 33u : 27u'
+.param vdd_start = '0.40 + 0.005 * code' vset_start = vdd_start
+* The run stops when ranked rises after the second window, at about 23 us at typ and 29 us at
+* slow_cold, where each end of a window waits up to 3 us for a Gray move at 0.42 V. tstop only
+* bounds a run that never ranks.
+.param tstop = 'vdd < 1.14 ? 36u : 30u'
 .include benches/frame.inc
 .include benches/tile_pipeline.sp
 
@@ -19,13 +20,24 @@ xtile tile_clk act vdd 0 tile_pipeline
 ract_high vdd act '{activity > 0.5 ? 1k : 1e12}'
 ract_low act 0 '{activity > 0.5 ? 1e12 : 1k}'
 
-.save v(vdd) i(varray) v(vin) v(tile_clk) v(window) v(rank) v(ranked) v(decap_node)
-+ v(clk16_in)
-+ v(xwurmep.en0) v(xwurmep.en1) v(xwurmep.en2) v(xwurmep.en3) v(xwurmep.en4) v(xwurmep.en5) v(xwurmep.en6) v(xwurmep.en7)
-+ v(xwurmep.en8) v(xwurmep.en9) v(xwurmep.en10) v(xwurmep.en11) v(xwurmep.en12) v(xwurmep.en13) v(xwurmep.en14) v(xwurmep.en15)
-+ v(xwurmep.en16) v(xwurmep.en17) v(xwurmep.en18) v(xwurmep.en19) v(xwurmep.en20) v(xwurmep.en21) v(xwurmep.en22) v(xwurmep.en23)
-+ v(xwurmep.en24) v(xwurmep.en25) v(xwurmep.en26) v(xwurmep.en27) v(xwurmep.en28) v(xwurmep.en29) v(xwurmep.en30) v(xwurmep.en31)
-.tran 1n {tstop}
+* the code moves once the first window has closed
+awatch [window rst_n_in] [window_d reset_d] bench_watch
+.model bench_watch adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1n fall_delay=1n)
+aclosed window_d closed bench_not
+areset reset_d reset bench_not
+.model bench_not d_inverter(rise_delay=1n fall_delay=1n)
+ahigh one bench_high
+.model bench_high d_pullup
+amoved one closed NULL reset moved NULL bench_flop
+.model bench_flop d_dff(clk_delay=1n set_delay=1n reset_delay=1n)
+adrive [moved] [move] bench_drive
+.model bench_drive dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
+
+.save v(vdd) i(varray) v(vin) v(tile_clk) v(window) v(rank) v(ranked) v(decap_node) v(clk16_in)
++ v(xwurmep.en0) v(xwurmep.en1) v(xwurmep.en2) v(xwurmep.en3) v(xwurmep.en4) v(xwurmep.en5)
++ v(xwurmep.xphase.hold0) v(xwurmep.xphase.hold1) v(xwurmep.xphase.hold2)
++ v(xwurmep.xphase.hold3) v(xwurmep.xphase.hold4) v(xwurmep.xphase.hold5)
+.tran 1n {tstop} 0 0.25n
 
 * quoted, or ngspice reports the measure as failed
 .meas tran decap param='1n'
@@ -37,12 +49,11 @@ set wr_singlescale
 set wr_vecnames
 stop when v(ranked) > 0.9
 run
-wrdata whole.txt v(vdd) i(varray) v(vin) v(tile_clk) v(window) v(rank) v(ranked) v(decap_node)
-+ v(clk16_in)
-+ v(xwurmep.en0) v(xwurmep.en1) v(xwurmep.en2) v(xwurmep.en3) v(xwurmep.en4) v(xwurmep.en5) v(xwurmep.en6) v(xwurmep.en7)
-+ v(xwurmep.en8) v(xwurmep.en9) v(xwurmep.en10) v(xwurmep.en11) v(xwurmep.en12) v(xwurmep.en13) v(xwurmep.en14) v(xwurmep.en15)
-+ v(xwurmep.en16) v(xwurmep.en17) v(xwurmep.en18) v(xwurmep.en19) v(xwurmep.en20) v(xwurmep.en21) v(xwurmep.en22) v(xwurmep.en23)
-+ v(xwurmep.en24) v(xwurmep.en25) v(xwurmep.en26) v(xwurmep.en27) v(xwurmep.en28) v(xwurmep.en29) v(xwurmep.en30) v(xwurmep.en31)
+rusage all
+wrdata whole.txt v(vdd) i(varray) v(vin) v(tile_clk) v(window) v(rank) v(ranked) v(decap_node) v(clk16_in)
++ v(xwurmep.en0) v(xwurmep.en1) v(xwurmep.en2) v(xwurmep.en3) v(xwurmep.en4) v(xwurmep.en5)
++ v(xwurmep.xphase.hold0) v(xwurmep.xphase.hold1) v(xwurmep.xphase.hold2)
++ v(xwurmep.xphase.hold3) v(xwurmep.xphase.hold4) v(xwurmep.xphase.hold5)
 quit
 .endc
 .end
