@@ -1,15 +1,14 @@
 `timescale 1ns / 1ps
 
 // Controller of the wurmep converter, clocked by clk16 in the vin domain.
-// Every cycle it takes the comparator's decision d and enables N = N_int + d
-// units, where N_int follows the load in quarter units. After each settled
-// setpoint change it measures a window of 8 REFCLK periods, summing the enabled
-// units (S) and counting replica cycles (N_clk), and ranks the last two
-// setpoints by E_tot = S * (Vin - 2 Vdd) * Vin without dividing. With search_en
-// set, a sign-gradient search moves the setpoint to the cheapest code and then
-// tracks it by probing the neighbours. At reset release one decision against
-// code 0 picks the start: from below 0.40 V the code ramps and N_int stays under
-// a ceiling until the loop first reverses, from above it the DAC takes the target.
+// Every cycle it takes the comparator's decision d and enables N = N_int + d units
+// as a binary code over six groups of 1, 1, 2, 4, 8 and 16 units, where N_int
+// follows the load in quarter units and starts under a ceiling when vdd starts low.
+// After each settled setpoint change it measures a window of 8 REFCLK periods,
+// summing the enabled units (S) and counting replica cycles (N_clk), and ranks
+// setpoints by E_tot = S * (Vin - 2 Vdd) * Vin per cycle without dividing.
+// With search_en set, a sign-gradient search moves the setpoint to the cheapest
+// code and then tracks it by probing the neighbours.
 module wurmep_ctrl #(
     parameter int PRESCALE = 2
 ) (
@@ -21,7 +20,7 @@ module wurmep_ctrl #(
     input  logic [4:0]  code,
     input  logic [8:0]  vin_word,
     input  logic [3:0]  gray,
-    output logic [31:0] en,
+    output logic [5:0]  group,
     output logic [4:0]  dac_code,
     output logic [4:0]  hold_code,
     output logic        rank,
@@ -33,9 +32,10 @@ module wurmep_ctrl #(
   localparam int Units = 32;
   localparam int Quarters = 4 * Units;
   localparam int CoarseRun = 8;
-  localparam int SettleWait = 3;
+  localparam int SettleWait = 2;
   localparam int SettleTimeout = 8;
   localparam int WindowPeriods = 8;
+  localparam int GrayTimeout = 8;
   localparam int TrackPeriods = 256;
   localparam int StartCeiling = 32;
   localparam int CeilingRun = 16;
@@ -142,14 +142,11 @@ module wurmep_ctrl #(
       coarse  <= coarse_next;
     end
 
-  // thermometer enables, registered so that each bit changes once a cycle
-  function automatic logic [31:0] thermometer(input logic [5:0] count);
-    for (int i = 0; i < Units; i++) thermometer[i] = 6'(i) < count;
-  endfunction
-
+  // group enables, registered so that each bit changes once a cycle
+  // Group 0 is used only for N = 32, so every count has exactly one pattern.
   always_ff @(posedge clk16 or negedge reset_n)
-    if (!reset_n) en <= '0;
-    else en <= thermometer(units_next);
+    if (!reset_n) group <= '0;
+    else group <= (units_next == 6'(Units)) ? '1 : {units_next[4:0], 1'b0};
 
   // settling: four reversals, then sixteen cycles without a coarse step
   logic [2:0] reversals;
@@ -211,6 +208,8 @@ module wurmep_ctrl #(
   logic [3:0]  periods;
   logic        timed_out;
   logic        any_up, any_down;
+  // A window reads at most 257 times (8 periods open and 8 waiting for its end),
+  // so S stays at or under 32 * 257 = 8224 and the count under 7 * 257.
   logic [13:0] unit_sum;
   logic [15:0] cycle_count;
   logic        result_valid;
@@ -225,6 +224,8 @@ module wurmep_ctrl #(
   wire       gray_moved = gray_now != gray_last;
   // a jump of eight or more counts in one read is impossible, so it is dropped
   wire [3:0] counted = count_step[3] ? 4'd0 : count_step;
+
+  wire gray_timeout = refclk_edge && periods == 4'(GrayTimeout - 1);
 
   assign window = (state == Open) || (state == ArmClose);
   assign settle_clear = setpoint_change;
@@ -252,22 +253,31 @@ module wurmep_ctrl #(
       end else begin
         case (state)
           Idle: ;
+
           Wait: begin
             if (refclk_edge && periods != 4'd15) periods <= periods + 4'd1;
             if (refclk_edge && periods >= 4'(SettleWait) && (settled || periods >= 4'(SettleTimeout))) begin
               state     <= ArmOpen;
+              periods   <= '0;
               timed_out <= !settled;
             end
           end
-          ArmOpen:
-          if (gray_moved) begin
-            state       <= Open;
-            periods     <= '0;
-            unit_sum    <= '0;
-            cycle_count <= '0;
-            any_up      <= 1'b0;
-            any_down    <= 1'b0;
+
+          // Both ends give up on a Gray move after eight REFCLK periods and mark the
+          // window, because a stopped replica would otherwise hold the controller here.
+          ArmOpen: begin
+            if (refclk_edge) periods <= periods + 4'd1;
+            if (gray_moved || gray_timeout) begin
+              state       <= Open;
+              periods     <= '0;
+              timed_out   <= timed_out | !gray_moved;
+              unit_sum    <= '0;
+              cycle_count <= '0;
+              any_up      <= 1'b0;
+              any_down    <= 1'b0;
+            end
           end
+
           Open: begin
             unit_sum    <= unit_sum + 14'(units);
             cycle_count <= cycle_count + 16'(counted);
@@ -275,22 +285,28 @@ module wurmep_ctrl #(
             any_down    <= any_down | ~up;
             if (refclk_edge) begin
               periods <= periods + 4'd1;
-              if (periods == 4'(WindowPeriods - 1)) state <= ArmClose;
+              if (periods == 4'(WindowPeriods - 1)) begin
+                state   <= ArmClose;
+                periods <= '0;
+              end
             end
           end
+
           ArmClose: begin
             unit_sum    <= unit_sum + 14'(units);
             cycle_count <= cycle_count + 16'(counted);
             any_up      <= any_up | up;
             any_down    <= any_down | ~up;
-            if (gray_moved) begin
+            if (refclk_edge) periods <= periods + 4'd1;
+            if (gray_moved || gray_timeout) begin
               state         <= Idle;
               result_valid  <= 1'b1;
               result_code   <= dac_code;
               // no reversal in the whole window: the loop was not regulating
-              result_marked <= timed_out || !(any_up && any_down);
+              result_marked <= timed_out || !gray_moved || !(any_up && any_down);
             end
           end
+
           default: state <= Idle;
         endcase
       end

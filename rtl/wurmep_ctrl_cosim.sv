@@ -1,16 +1,14 @@
 `timescale 1ns / 1ps
 
-// d_cosim shell: one input vector and two output vectors, most significant bit first in the deck
+// d_cosim shell: one input vector and one output vector, most significant bit first in the deck
 // ngspice's shim for this simulator tests output bits through a 32-bit int mask, so a port
-// wider than 32 bits would read its upper bits from the lower ones. vlnggen takes the port
-// order from the generated C++ header, which sorts ports by C type (8, 16, 32, 64 bits), so
-// the deck sees status_vec first and enable_vec second, whatever the order below.
+// wider than 32 bits would read its upper bits from the lower ones. Both vectors stay narrower.
 module wurmep_ctrl_cosim (
     input  logic [22:0] in_vec,
-    output logic [12:0] status_vec,
-    output logic [31:0] enable_vec
+    output logic [18:0] out_vec
 );
 
+  logic [5:0] group;
   logic [4:0] dac_code, hold_code;
   logic rank, ranked, window;
 
@@ -23,7 +21,7 @@ module wurmep_ctrl_cosim (
       .code     (in_vec[17:13]),
       .vin_word (in_vec[12:4]),
       .gray     (in_vec[3:0]),
-      .en       (enable_vec),
+      .group    (group),
       .dac_code (dac_code),
       .hold_code(hold_code),
       .rank     (rank),
@@ -31,7 +29,7 @@ module wurmep_ctrl_cosim (
       .window   (window)
   );
 
-  assign status_vec = {dac_code, hold_code, rank, ranked, window};
+  assign out_vec = {dac_code, hold_code, rank, ranked, window, group};
 
   // each finished window goes to the simulator's log for the whole-circuit bench
   always @(posedge in_vec[22])
