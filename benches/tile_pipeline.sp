@@ -1,56 +1,58 @@
 * Tile pipeline bench load on vdd, clocked by tile_clk
 .subckt tile_pipeline clk act vdd vss
-xtie reset_off vdd vss sg13g2_tiehi
 
-* flop clock
-xclock ck clk vdd vss sg13g2_buf_8
-xcwck ck vss cparasitic c=20f
+* load per corner
+* The replica runs over 100 times faster at fast_hot than at slow_cold, so the switched
+* capacitance and the idle leakage are chosen per corner, and the deck knows the corner only by
+* its Vin (vdd). Each value was set from the leakage and the charge per cycle that
+* sweeps/tile_load.sp measured at the corner: enough leakage that 0.48 V is cheaper per replica
+* cycle at activity 0, and at fast_hot enough data load that 0.42 V is cheaper at activity 1.
+.param grid_drive = {vdd < 1.14 ? 16 : (vdd < 1.26 ? 4 : 1)}
+.param grid_wire = {vdd < 1.14 ? 45p : (vdd < 1.26 ? 2.5p : 0.05p)}
+.param data_drive = {vdd < 1.14 ? 8 : (vdd < 1.26 ? 4 : 2)}
+.param driver_length = {vdd < 1.14 ? 0.3u : 0.13u}
+.param data_gates = {vdd < 1.14 ? 75 : (vdd < 1.26 ? 7 : 5)}
+.param idle_gates = {vdd < 1.14 ? 150000 : (vdd < 1.26 ? 10000 : 245)}
 
-* clock grid, the switched capacitance that runs while the data is frozen
-xgrid1 grid_in clk vdd vss sg13g2_buf_16
-* the kit's cells take no m, so the wide stages are the inv_16 devices with m
-xgrid2n grid grid_in vss vss sg13_lv_nmos w=11.84u l=0.13u ng=16 ad=2.25e-12 as=2.472e-12 pd=1.792e-05 ps=2e-05 m=12
-xgrid2p grid grid_in vdd vdd sg13_lv_pmos w=17.92u l=0.13u ng=16 ad=3.405e-12 as=3.741e-12 pd=2.4e-05 ps=2.684e-05 m=12
-xcwgrid grid vss cparasitic c=2p
-
-* data: q0 toggles and q1, q2 follow it, all frozen by act = 0
-xstage0 q0 ck d0 reset_off vdd vss sg13g2_dfrbpq_1
-xstage1 q1 ck d1 reset_off vdd vss sg13g2_dfrbpq_1
-xstage2 q2 ck d2 reset_off vdd vss sg13g2_dfrbpq_1
+* register path
+* the replica ring copies the xor2 and mux2 between the flops; reset pins sit on the rail
+xstage0 q0 clk d0 vdd vdd vss sg13g2_dfrbpq_1
+xstage1 q1 clk d1 vdd vdd vss sg13g2_dfrbpq_1
 xnext0 d0 q0 act vdd vss sg13g2_xor2_1
 xnext1 d1 q1 q0 act vdd vss sg13g2_mux2_1
-xnext2 d2 q2 q1 act vdd vss sg13g2_mux2_1
-
-* wire loads on the critical path
 xcwq0 q0 vss cparasitic c=3f
 xcwq1 q1 vss cparasitic c=3f
-xcwq2 q2 vss cparasitic c=3f
 xcwd0 d0 vss cparasitic c=3f
 xcwd1 d1 vss cparasitic c=3f
-xcwd2 d2 vss cparasitic c=3f
 
-* datapath switched capacitance, one driver chain per bit
-xtap0 tap0 q0 vdd vss sg13g2_buf_4
-xpre0n pre0 tap0 vss vss sg13_lv_nmos w=11.84u l=0.13u ng=16 ad=2.25e-12 as=2.472e-12 pd=1.792e-05 ps=2e-05 m=2
-xpre0p pre0 tap0 vdd vdd sg13_lv_pmos w=17.92u l=0.13u ng=16 ad=3.405e-12 as=3.741e-12 pd=2.4e-05 ps=2.684e-05 m=2
-xdrive0n bus0 pre0 vss vss sg13_lv_nmos w=11.84u l=0.13u ng=16 ad=2.25e-12 as=2.472e-12 pd=1.792e-05 ps=2e-05 m=24
-xdrive0p bus0 pre0 vdd vdd sg13_lv_pmos w=17.92u l=0.13u ng=16 ad=3.405e-12 as=3.741e-12 pd=2.4e-05 ps=2.684e-05 m=24
-xcwbus0 bus0 vss cparasitic c=6p
-xtap1 tap1 q1 vdd vss sg13g2_buf_4
-xpre1n pre1 tap1 vss vss sg13_lv_nmos w=11.84u l=0.13u ng=16 ad=2.25e-12 as=2.472e-12 pd=1.792e-05 ps=2e-05 m=2
-xpre1p pre1 tap1 vdd vdd sg13_lv_pmos w=17.92u l=0.13u ng=16 ad=3.405e-12 as=3.741e-12 pd=2.4e-05 ps=2.684e-05 m=2
-xdrive1n bus1 pre1 vss vss sg13_lv_nmos w=11.84u l=0.13u ng=16 ad=2.25e-12 as=2.472e-12 pd=1.792e-05 ps=2e-05 m=24
-xdrive1p bus1 pre1 vdd vdd sg13_lv_pmos w=17.92u l=0.13u ng=16 ad=3.405e-12 as=3.741e-12 pd=2.4e-05 ps=2.684e-05 m=24
-xcwbus1 bus1 vss cparasitic c=6p
-xtap2 tap2 q2 vdd vss sg13g2_buf_4
-xpre2n pre2 tap2 vss vss sg13_lv_nmos w=11.84u l=0.13u ng=16 ad=2.25e-12 as=2.472e-12 pd=1.792e-05 ps=2e-05 m=2
-xpre2p pre2 tap2 vdd vdd sg13_lv_pmos w=17.92u l=0.13u ng=16 ad=3.405e-12 as=3.741e-12 pd=2.4e-05 ps=2.684e-05 m=2
-xdrive2n bus2 pre2 vss vss sg13_lv_nmos w=11.84u l=0.13u ng=16 ad=2.25e-12 as=2.472e-12 pd=1.792e-05 ps=2e-05 m=24
-xdrive2p bus2 pre2 vdd vdd sg13_lv_pmos w=17.92u l=0.13u ng=16 ad=3.405e-12 as=3.741e-12 pd=2.4e-05 ps=2.684e-05 m=24
-xcwbus2 bus2 vss cparasitic c=6p
+* clock grid, switching at either activity
+* The kit cells take no m, so the wide stages are device pairs with m. At slow_cold they are
+* 0.3 um long, which gives the NMOS 18 times the current of minimum length at ss, 0 C and
+* 0.42 V. Elsewhere minimum length keeps their own gate load small. The PMOS is three times as
+* wide as the NMOS because at ss it is still the weaker.
+xgridin grid_in clk vdd vss sg13g2_inv_4
+xgridbn grid_mid grid_in vss vss sg13_lv_nmos w=11.84u l={driver_length} ng=16 ad=2.25e-12 as=2.472e-12 pd=1.792e-05 ps=2e-05 m=1
+xgridbp grid_mid grid_in vdd vdd sg13_lv_pmos w=35.84u l={driver_length} ng=32 ad=6.81e-12 as=7.146e-12 pd=4.8e-05 ps=5.084e-05 m=1
+xgriddn grid grid_mid vss vss sg13_lv_nmos w=11.84u l={driver_length} ng=16 ad=2.25e-12 as=2.472e-12 pd=1.792e-05 ps=2e-05 m={grid_drive}
+xgriddp grid grid_mid vdd vdd sg13_lv_pmos w=35.84u l={driver_length} ng=32 ad=6.81e-12 as=7.146e-12 pd=4.8e-05 ps=5.084e-05 m={grid_drive}
+xcwgridin grid_in vss cparasitic c=5f
+xcwgridmid grid_mid vss cparasitic c=10f
+xcwgrid grid vss cparasitic c={grid_wire}
+
+* datapath, switching only with act = 1
+* Its load is gate capacitance, whose charge rises faster than vdd near threshold (1.20 times
+* from 0.42 to 0.48 V at ff, 85 C, against 1.14 for a wire), so that 0.42 V can win at fast_hot.
+xdatain data_in q1 vdd vss sg13g2_inv_4
+xdatabn data_mid data_in vss vss sg13_lv_nmos w=11.84u l={driver_length} ng=16 ad=2.25e-12 as=2.472e-12 pd=1.792e-05 ps=2e-05 m=1
+xdatabp data_mid data_in vdd vdd sg13_lv_pmos w=35.84u l={driver_length} ng=32 ad=6.81e-12 as=7.146e-12 pd=4.8e-05 ps=5.084e-05 m=1
+xdatadn bus data_mid vss vss sg13_lv_nmos w=11.84u l={driver_length} ng=16 ad=2.25e-12 as=2.472e-12 pd=1.792e-05 ps=2e-05 m={data_drive}
+xdatadp bus data_mid vdd vdd sg13_lv_pmos w=35.84u l={driver_length} ng=32 ad=6.81e-12 as=7.146e-12 pd=4.8e-05 ps=5.084e-05 m={data_drive}
+xfanout vss bus vss vss sg13_lv_nmos w=11u l=10u ng=1 ad=3.74e-12 as=3.74e-12 pd=2.268e-05 ps=2.268e-05 m={data_gates}
+xcwdatain data_in vss cparasitic c=5f
+xcwdatamid data_mid vss cparasitic c=10f
+xcwbus bus vss cparasitic c=50f
 
 * idle logic, leakage only
-xidle_tie idle vdd vss sg13g2_tielo
-xidlen idle_out idle vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=2.516e-13 as=2.516e-13 pd=2.16e-06 ps=2.16e-06 m=100
-xidlep idle_out idle vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=3.808e-13 as=3.808e-13 pd=2.92e-06 ps=2.92e-06 m=100
+* L = 2 um leaks more per um than minimum length at tt and ss and barely rises with vdd
+xidle vdd vss vss vss sg13_lv_nmos w=10u l=2u ng=5 ad=2.2e-12 as=2.2e-12 pd=1.42e-05 ps=1.42e-05 m={idle_gates}
 .ends
