@@ -4,9 +4,11 @@
 * load per corner
 * The replica runs over 100 times faster at fast_hot than at slow_cold, so the switched
 * capacitance and the idle leakage are chosen per corner, and the deck knows the corner only by
-* its Vin (vdd). Each value was set from the leakage and the charge per cycle that
-* sweeps/tile_load.sp measured at the corner: enough leakage that 0.48 V is cheaper per replica
-* cycle at activity 0, and at fast_hot enough data load that 0.42 V is cheaper at activity 1.
+* its Vin (vdd). idle_gates sets 14 to 19 uA of leakage at 0.42 V at every corner, so that
+* 0.48 V is cheaper per replica cycle at activity 0. The grid then takes as much switched charge
+* as keeps that lead near 15 % or more and the load above 25 uA, and the data load sets activity 1:
+* at fast_hot enough that 0.42 V wins by about 9 % within 180 uA, elsewhere a clear step up.
+* All were set from runs of sweeps/tile_load.sp.
 .param grid_drive = {vdd < 1.14 ? 16 : (vdd < 1.26 ? 4 : 1)}
 .param grid_wire = {vdd < 1.14 ? 45p : (vdd < 1.26 ? 2.5p : 0.05p)}
 .param data_drive = {vdd < 1.14 ? 8 : (vdd < 1.26 ? 4 : 2)}

@@ -15,7 +15,7 @@ threshold falls with channel length. The PMOS gains less from the longer channel
 165 nA/um), so at L = 0.13 um the two were about equal and both too weak.
 
 **Fix.** At slow_cold the grid and data drivers are 0.3 um long, and their PMOS is three times as
-wide as their NMOS. The grid wire was cut to 45 pF with 16 drive units, so that it swings fully in
-both directions within half a replica period at 0.42 and 0.48 V. At typ and fast_hot the drivers
+wide as their NMOS. The grid wire was cut to 45 pF with 16 drive units. Clocked at
+the replica's period, the tile's grid then swings from rail to rail at 0.42 and 0.48 V. At typ and fast_hot the drivers
 stay at minimum length, because there their own gate load would otherwise be most of the tile's
 switched charge.
