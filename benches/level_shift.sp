@@ -33,14 +33,11 @@ xload3 y3 s3 vin 0 sg13g2_inv_1
 
 * running start
 * The ring starts with its falling edge on n1 (n1 = n2 = high, n3 = low), so it skips the slow
-* escape from its balanced point. The counter starts at word 0 with tile_clk low, so every slave
-* latch is set on its output and on its storage node, and the open masters follow their inputs.
+* escape from its balanced point. The counter starts at count 0 with tile_clk low, which puts
+* every slave and masters 1 to 4 at 0 and master 0 at 1.
 .ic v(xrep.n1)={vtile} v(xrep.n2)={vtile} v(xrep.n3)=0
-.ic v(xcount.stage)=0 v(xcount.xprescale.net5)=0
-.ic v(g0)=0 v(xcount.xgray0.net5)=0
-.ic v(g1)=0 v(xcount.xgray1.net5)=0
-.ic v(g2)=0 v(xcount.xgray2.net5)=0
-.ic v(g3)=0 v(xcount.xgray3.net5)=0
+.ic v(xcount.master0)={vtile} v(xcount.master1)=0 v(xcount.master2)=0 v(xcount.master3)=0 v(xcount.master4)=0
+.ic v(xcount.slave0)=0 v(xcount.slave1)=0 v(xcount.slave2)=0 v(xcount.slave3)=0 v(xcount.slave4)=0
 
 .tran {tmax} {tstop} 0 {tmax}
 .save v(tile_clk) v(g0) v(g1) v(g2) v(g3) v(s0) v(s1) v(s2) v(s3) i(vin_source)

@@ -5,6 +5,7 @@ from pathlib import Path
 STATES = 16
 PRESCALE = 2
 COUNTS = 16
+STAGES = 5
 SUPPLY = 0.45
 
 # replica period at 0.45 V by corner, from the replica frequency table
@@ -22,11 +23,10 @@ def level(bit):
 def lines():
     yield "wurmep replica counter started from every Gray state (written by tools/make_counter_bench.py)"
     yield ""
-    yield "* One instance for each Gray word, and the prescaler started in state index mod 2, so every"
-    yield "* state of both registers is a start state. The two registers only meet at the prescaler's"
-    yield "* output clock, so their joint start states need not all be run. The counter runs on 0.45 V"
-    yield "* at every corner, and {vdd} only names the corner."
-    yield "* abstol as in the level_shift bench, because the tie cell's inner nodes carry only leakage"
+    yield "* One instance for each Gray word, with the prescaler started in state index mod 2, so 16 of"
+    yield "* the 32 states are start states and every instance passes through all 32. The counter runs"
+    yield "* on 0.45 V at every corner, and {vdd} only names the corner."
+    yield "* abstol as in the level_shift bench"
     yield ".options method=gear reltol=1e-3 abstol=1e-11 rshunt=1e12"
     yield ""
     yield "* clock 1.1 times faster than the replica at 0.45 V, as in the tile pipeline's timing check"
@@ -38,35 +38,38 @@ def lines():
     yield "* flop outputs switch in about a 30th of a period, and larger steps cost as many iterations"
     yield ".param tmax={period / 40}"
     yield ""
-    yield "* supply"
+    yield "* supplies"
+    yield "* The clock buffer has its own source, so vsupply carries the counters' current alone."
     yield "vsupply vcount 0 {vcount}"
+    yield "vbuffer vbuffer_node 0 {vcount}"
     yield ""
     yield "* clock, one buffer for every instance"
     yield "vclock clock_in 0 pulse(0 {vcount} {period/2} {period/20} {period/20} {period*0.45} {period})"
-    yield "xclock clk clock_in vcount 0 sg13g2_buf_16"
+    yield "xclock clk clock_in vbuffer_node 0 sg13g2_buf_16"
     yield ""
     yield "* counters"
     for index in range(STATES):
         yield f"xcount{index} clk g0_{index} g1_{index} g2_{index} g3_{index} vcount 0 replica_counter"
     yield ""
-    yield "* start states, on one storage node of each flop"
-    yield "* clk starts low, so every prescaler slave holds its state on net5. Where the prescaler starts"
-    yield "* high the Gray register's clock is high, so its slaves are open and the state is held on the"
-    yield "* masters' net4 instead. One node a flop keeps the operating point short, because on each of"
-    yield "* its iterations ngspice walks every node of the circuit for each .ic node."
+    yield "* start states, on both storage nodes of each stage"
+    yield "* Instance index starts at count 2 index + index mod 2 with clk low. Slave k holds bit k of the"
+    yield "* count, master 0 holds its complement, and master k > 0 the XOR of bits k and k - 1."
     for index in range(STATES):
-        word = index ^ (index >> 1)
-        prescale = index % PRESCALE
-        node = "net4" if prescale else "net5"
-        values = [f"v(xcount{index}.xgray{bit}.{node})={level((word >> bit) & 1)}" for bit in range(4)]
-        values.append(f"v(xcount{index}.xprescale.net5)={level(prescale)}")
+        count = PRESCALE * index + index % PRESCALE
+        bits = [(count >> stage) & 1 for stage in range(STAGES)]
+        masters = [1 - bits[0]] + [bits[stage] ^ bits[stage - 1] for stage in range(1, STAGES)]
+        values = [f"v(xcount{index}.master{stage})={level(masters[stage])}" for stage in range(STAGES)]
+        values += [f"v(xcount{index}.slave{stage})={level(bits[stage])}" for stage in range(STAGES)]
         yield ".ic " + " ".join(values)
     yield ""
     yield ".tran {tmax} {tstop} 0 {tmax}"
     names = " ".join(f"v(g{bit}_{index})" for index in range(STATES) for bit in range(4))
-    yield f".save {names}"
+    yield f".save {names} i(vsupply)"
     yield ".meas tran supply_level param='vcount'"
     yield ".meas tran clock_mhz param='1/period/1e6'"
+    yield "* current of one counter, over the second half of the run"
+    yield ".meas tran supply_charge integ i(vsupply) from={tstop/2} to={tstop}"
+    yield f".meas tran counter_current_na param='-supply_charge/(tstop/2)/{STATES}*1e9'"
     yield ""
     yield ".control"
     yield "set wr_singlescale"
