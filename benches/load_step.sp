@@ -3,10 +3,11 @@ wurmep load step: 20 to 100 uA in 100 ns at 0.45 V, and the release back to 20 u
 .param code = 'floor((vset - 0.40) / 0.005 + 0.5)'
 .param search_time = 1 search_level = 0 code_after = code
 .param vdd_start = vset vset_start = vset
-* 1.3 us at 20 uA from .ic at the setpoint, 3 us for the recovery, then the release. The
-* converter cannot sink current, so after the release vdd only falls as fast as 20 uA
-* discharges the decap, and the run gives that 3 us more.
-.param step_at = 1.3u
+* 2 us at 20 uA from .ic at the setpoint, which covers the start decision's dip of vset
+* (regulation bench), 3 us for the recovery, then the release. The converter cannot sink
+* current, so after the release vdd only falls as fast as 20 uA discharges the decap, and
+* the run gives that 3 us more.
+.param step_at = 2u
 .param release_at = 'step_at + 3u'
 .param tstop = 'release_at + 3u'
 .include benches/frame.inc

@@ -6,16 +6,18 @@ wurmep regulation: mean, ripple, efficiency and limit cycle over load plateaus
 
 * load plateaus: 20 and 200 uA at 0.40 V, 20, 150 and 200 uA at 0.45 V, 20 and 100 uA at 0.50 V.
 * The run starts from .ic at the setpoint with vset at its target, and each heavier plateau is
-* reached by a 1 us ramp. Every plateau is measured over 1 us once vdd has settled there. The
-* loop falls behind a ramp at 0.50 V and slow_cold, where 100 uA needs about 17 units, so the
-* wait after the ramp is longer there.
+* reached by a 1 us ramp. Every plateau is measured over 1 us once vdd has settled there.
+* The start decision holds the DAC at code 0 (0.40 V) for about 0.3 us, which pulls vset down by
+* up to 50 mV at 0.50 V, and vdd follows it, so the first plateau waits 0.8 us plus 2 us for
+* each 0.1 V above 0.40 V. The loop falls behind a ramp at 0.50 V and slow_cold, where 100 uA
+* needs about 17 units, so the wait after the ramp is longer there.
 .param mid_load = 'vset < 0.425 ? 200u : (vset < 0.475 ? 150u : 100u)'
 .param plateaus = 'vset < 0.425 ? 2 : (vset < 0.475 ? 3 : 2)'
 .param high_load = 'plateaus > 2.5 ? 200u : mid_load'
 .param span = 1u
 .param ramp = 1u
 .param settle = 'vset > 0.475 ? 1u : 0.6u'
-.param light_end = 2.3u
+.param light_end = '1.8u + 20u * (vset - 0.40)'
 .param mid_end = 'light_end + ramp + settle + span'
 .param tstop = 'plateaus > 2.5 ? mid_end + ramp + settle + span : mid_end'
 .include benches/frame.inc
