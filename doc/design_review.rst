@@ -3,8 +3,11 @@ Design review
 
 The plan was reviewed before any circuit work by reviewers who had no part in it. They worked concrete
 cases through it by hand and with small cycle-level iterations, and a second reading of the plan added
-three cases. A review of the plan's changes after the first cut added four more (C1 to C4). The table keeps each failing case, how bad it was, what we changed and the test or run
-that now covers it. A cover marked *not built yet* belongs to a part that is still in the pending list.
+three cases. A review of the plan's changes after the first cut added four more (C1 to C4). A
+review of the landed first cut, which also ran short block simulations, added D1 to D3 and two
+cases run on the whole top (H1, H2), and a review of the plan's changes after it added E1 to E7.
+The table keeps each failing case, how bad it was, what we changed and the test or run that now
+covers it. A cover marked *not built yet* belongs to a part that is still in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +39,7 @@ that now covers it. A cover marked *not built yet* belongs to a part that is sti
      - A window opened while Vdd was still moving after a setpoint change made 0.48 V look cheaper
        than 0.42 V at low activity.
      - breaks the product in use
-     - A window opens only after three REFCLK periods and a settled loop. Start-up ramps the code,
+     - A window opens only after two REFCLK periods and a settled loop. Start-up ramps the code,
        one code every four clk16 cycles (20 mV/us) rather than one a REFCLK period, which would
        have taken 20 us to reach code 20. The whole bench removes the decap's charge change from
        its reference energy and prints Vdd minus vset at each window's opening.
@@ -83,9 +86,9 @@ that now covers it. A cover marked *not built yet* belongs to a part that is sti
    * - R10
      - Three plateaus in 10 us left too little settled signal.
      - risk to mean Vdd and ripple
-     - Each plateau gets 2 us to settle and 2 us measured. The first starts from .ic at the
-       setpoint with the direct start of finding C3 and gets 1 us, plus the 2 us for each 0.1 V
-       that vset takes to settle from code 0 (3 us at 0.50 V).
+     - Each plateau is reached by a 1 us ramp and measured over 1 us once vdd has settled (E1).
+       The first starts from .ic at the setpoint with the direct start of finding C3 and waits
+       0.8 us plus 2 us for each 0.1 V that vset takes to come back from the start decision.
      - the regulation bench
    * - S1
      - At fast_hot, 0.42 V and 20 uA the loop dithers between 0 and 1 units, so a rule that marks any
@@ -116,11 +119,10 @@ that now covers it. A cover marked *not built yet* belongs to a part that is sti
        moves every 6.1 us, each window waits up to 6.1 us at each end, and the whole run needs 40 to
        50 us, over the cap of 45 minutes a run.
      - the function and rank rows time out at slow_cold
-     - The prescaler divides by 2. The whole bench moves the code 17.5 us into the run at slow_cold
-       (12.5 us elsewhere) so that a first window whose ends each wait two replica periods still
-       closes before the move, and runs 29 us there (24 us elsewhere).
+     - The prescaler divides by 2. The whole bench moves the code when its first window closes and
+       stops when ranked rises, so a window whose ends wait for Gray moves never meets the move.
      - the counter bench (every start state, P = 2, run by hand); the level_shift bench at every
-       corner; the whole bench at slow_cold, which CI stops early and which has not run to its end yet
+       corner; the whole bench at slow_cold
    * - C2
      - The runs of the whole top add up to about 450 simulated microseconds, and at the first cut's
        cost CI needs about 150 minutes on 8 cores. A stock latch per unit for the enable retiming
@@ -128,9 +130,10 @@ that now covers it. A cover marked *not built yet* belongs to a part that is sti
      - CI cannot finish
      - Integration settings chosen against a tight reference, run lengths cut to what each row
        needs, the direct start, shorter trips in phase_gen against the stall (failure note "Solver
-       stalls where a slow, high-gain trip fires the ph1 chain", still open), and the controller's
-       output buffers dropped. Not enough yet: CI still stops the regulation, startup and whole
-       runs early. The retiming latch is not built yet.
+       stalls where a slow, high-gain trip fires the ph1 chain"), and the controller's output
+       buffers dropped. Then the 0.25 ns step limit, xtrtol 7, trap and KLU, the grouped drivers
+       with one retiming latch a group (8 devices) in phase_gen, and the leaner counter and tile
+       (E4).
      - ``make speed`` and its table in "Run time of the transistor benches"; CI's wall time
    * - C3
      - A soft start that first searches for the code nearest vdd cannot work under load, because a
@@ -149,3 +152,94 @@ that now covers it. A cover marked *not built yet* belongs to a part that is sti
        after 16 consecutive +1 decisions at the ceiling.
      - the startup bench at every corner; the four starts of the loop iteration and the slow_cold
        start at 200 uA are not built yet
+   * - D1
+     - Every controller register is clocked at 16 MHz with no gating, and the two 49-bit cross
+       products are combinational. A generic synthesis gives 266 flops and about 15,300 cells
+       after the group code replaced the thermometer, which at 0.40 to 0.57 uW a flop is far over
+       the output power at 150 uA. The d_cosim controller draws no power, so no row sees it.
+     - breaks the product in use
+     - 25 to 30 flops at 16 MHz, the rest behind the kit's clock gate, and a serial multiplier
+       once a window, held to 15 uW at typ by the flow's power report.
+     - not built yet (controller clocking, the flow and its power report)
+   * - D2
+     - The tile was almost pure switched capacitance, so 0.42 V was always cheaper per replica
+       cycle, which is also rank's reset value. A controller with rank tied low, or one that ranked
+       window energy alone, passed both rank rows, and the whole bench never read the marked flag.
+     - the rank rows could not fail
+     - The tile leaks through idle logic sized per corner, so 0.48 V is cheaper at activity 0
+       everywhere while it draws more power, and activity 1 prefers 0.42 V at fast_hot. Activity 1
+       runs its setpoints from 0.48 to 0.42 V at typ and slow_cold, so the expected rank differs
+       between the activities at every corner. The whole bench prints the expected and the
+       reported rank and fails on a marked window.
+     - "Tile load" (its table); the whole bench at every corner; ``tests/test_measure.py``
+       (expected rank, marked windows)
+   * - D3
+     - The whole bench loaded the IP with 421 to 891 uA at fast_hot and 1 to 26 uA at slow_cold,
+       outside the specified 20 to 200 uA.
+     - the function and rank rows were judged outside the specification
+     - The tile's switched capacitance and leakage are chosen per corner, for 27 to 174 uA of
+       whole vdd load at every corner, activity and setpoint.
+     - "Tile load" (its table)
+   * - H1
+     - A release from 200 to 20 uA at 0.45 V and slow_cold overshot to 0.518 V and came back at
+       20 mV/us, because N_int comes down a quarter unit a cycle and the converter cannot sink
+       current. No row sees a release.
+     - no row, an unbounded excursion in use
+     - The load_step bench releases the load 3 us after the step and prints the overshoot and the
+       time back within 15 mV at every corner, for the datasheet.
+     - the load_step bench (release_overshoot_mv, release_back_us)
+   * - H2
+     - A reset released under 200 uA with vdd at its setpoint took vdd down to 0.31 V at typ and
+       0.30 V at slow_cold before the loop caught it, because N_int restarts from 0.
+     - no row, the product's behaviour at reset
+     - The datasheet is to state it, and every bench starts from 20 uA.
+     - not built yet (datasheet); the regulation, load_step and whole benches start at 20 uA
+   * - E1
+     - A regulation bench that stepped its load and measured 1 us after 1 us of settling read about
+       70 mV peak-to-peak at 200 uA and a mean 20 mV low at 0.50 V and slow_cold.
+     - false fails of ripple, efficiency and vdd_error_500
+     - Loads ramp over 1 us to each heavier plateau, and each plateau is measured over 1 us after
+       0.6 us of settling (1 us at 0.50 V). The first plateau also waits for vset, which the start
+       decision pulls towards 0.40 V for about 0.3 us.
+     - the regulation bench at every corner
+   * - E2
+     - The plan's text gave the coarse step as a whole unit, which rang by 21 mV after the load
+       step in the loop iteration.
+     - step recovery fails at typ if the text were built
+     - Half a unit a decision in a run of eight equal decisions, as the RTL and the loop iteration
+       have it.
+     - ``tests/test_loop.py``; the load_step bench
+   * - E3
+     - A 6 uW controller budget cannot hold, because the smallest always-clocked set of flops
+       costs 10 to 14 uW at typ.
+     - the no-load figure in use is about twice 12 uW
+     - A 15 uW budget for the controller with 25 to 30 flops at 16 MHz. The no-load row judges the
+       transistors, and the datasheet gives the overhead with the controller beside it.
+     - not built yet (the flow's power report, the datasheet)
+   * - E4
+     - The CI budget did not add up, with the whole run at fast_hot alone at 76 to 88 minutes on
+       896 devices.
+     - CI at or over its 120-minute limit
+     - Grouped drivers, a replica counter of our own flops (82 devices) and a tile of 100 devices
+       take the top without the tile to about 600 devices. Ramped plateaus and run lengths from
+       what each row needs, and a budget table from measured iteration rates.
+     - the budget table in "Run time of the transistor benches"; CI's printed wall time
+   * - E5
+     - Energy per cycle goes as I/f and f rises 3.0 times from 0.42 to 0.48 V at typ, so with
+       activity 0 preferring 0.48 V, activity 1 can prefer 0.42 V inside 200 uA only at fast_hot.
+     - the tile rules contradicted each other at typ and slow_cold
+     - Activity 1 prefers 0.42 V at fast_hot (by 8.9 %) and runs its setpoints in the other order
+       at typ and slow_cold, with its energies more than 5 % apart there.
+     - "Tile load"; the whole bench at every corner
+   * - E6
+     - Only a window's end gave up on a Gray move, so a replica resting at its balanced point still
+       held the controller at the window's opening.
+     - the product hangs with a stopped replica
+     - Both ends give up after eight REFCLK periods without a Gray move, and the window is marked.
+     - not built yet (controller bench case with a stopped replica); the RTL change was run once
+       in a throwaway Icarus bench, not kept
+   * - E7
+     - The search compared a trial with the window before it, which need not be its reference.
+     - the search can follow a wrong comparison
+     - The search keeps its own best window and compares each trial with it.
+     - not built yet (controller bench cases of the search, the model's search row)
