@@ -14,10 +14,4 @@ wurmep no-load input power at 0.45 V
 .meas tran power_in avg par('-v(vin) * i(vsupply) - v(vref) * i(vreference)') from='t0 + 2u' to={tstop}
 .meas tran power_uw param='power_in * 1e6'
 .meas tran mean_vdd avg v(vdd) from='t0 + 2u' to={tstop}
-
-.control
-run
-rusage all
-quit
-.endc
 .end

@@ -45,10 +45,4 @@ iload vdd 0 pwl(0 20u {light_end} 20u '{light_end} + ramp' {mid_load} {mid_end} 
 .meas tran power_out avg par('v(vdd) * mid_load') from='mid_end - span' to={mid_end}
 .meas tran power_in avg par('-v(vin) * i(vsupply) - v(vref) * i(vreference)') from='mid_end - span' to={mid_end}
 .meas tran efficiency_pct param='power_out / power_in * 100'
-
-.control
-run
-rusage all
-quit
-.endc
 .end
