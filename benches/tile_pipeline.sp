@@ -4,17 +4,19 @@
 * load per corner
 * The replica runs over 100 times faster at fast_hot than at slow_cold, so the switched
 * capacitance and the idle leakage are chosen per corner, and the deck knows the corner only by
-* its Vin (vdd). idle_gates sets 14 to 19 uA of leakage at 0.42 V at every corner, so that
-* 0.48 V is cheaper per replica cycle at activity 0. The grid then takes as much switched charge
-* as keeps that lead near 15 % or more and the load above 25 uA, and the data load sets activity 1:
-* at fast_hot enough that 0.42 V wins by about 9 % within 180 uA, elsewhere a clear step up.
-* All were set from runs of sweeps/tile_load.sp.
-.param grid_drive = {vdd < 1.14 ? 16 : (vdd < 1.26 ? 4 : 1)}
-.param grid_wire = {vdd < 1.14 ? 45p : (vdd < 1.26 ? 2.5p : 0.05p)}
+* its Vin (vdd). idle_gates sets the leakage at 0.42 V (8 uA at slow_cold, 18 uA at typ, 14 uA at
+* fast_hot), so that 0.48 V is cheaper per replica cycle at activity 0. At slow_cold we keep it as
+* low as a 15 % lead allows, because there every microampere of leakage puts 23 pF on vdd, and the
+* grid makes up the load above 25 uA. The data load sets activity 1: at fast_hot enough that
+* 0.42 V wins by about 9 % within 180 uA, elsewhere a step of 10 % or more.
+* All were set from runs of sweeps/tile_load.py.
+.param grid_drive = {vdd < 1.14 ? 24 : (vdd < 1.26 ? 4 : 1)}
+.param grid_wire = {vdd < 1.14 ? 67p : (vdd < 1.26 ? 2.5p : 0.05p)}
 .param data_drive = {vdd < 1.14 ? 8 : (vdd < 1.26 ? 4 : 2)}
 .param driver_length = {vdd < 1.14 ? 0.3u : 0.13u}
-.param data_gates = {vdd < 1.14 ? 75 : (vdd < 1.26 ? 7 : 5)}
-.param idle_gates = {vdd < 1.14 ? 150000 : (vdd < 1.26 ? 10000 : 245)}
+.param data_gates = {vdd < 1.14 ? 37 : (vdd < 1.26 ? 7 : 5)}
+.param idle_gates = {vdd < 1.14 ? 13700 : (vdd < 1.26 ? 1930 : 46)}
+.param idle_length = {vdd < 1.14 ? 2u : (vdd < 1.26 ? 1u : 0.7u)}
 
 * register path
 * the replica ring copies the xor2 and mux2 between the flops; reset pins sit on the rail
@@ -55,6 +57,8 @@ xcwdatamid data_mid vss cparasitic c=10f
 xcwbus bus vss cparasitic c=50f
 
 * idle logic, leakage only
-* L = 2 um leaks more per um than minimum length at tt and ss and barely rises with vdd
-xidle vdd vss vss vss sg13_lv_nmos w=10u l=2u ng=5 ad=2.2e-12 as=2.2e-12 pd=1.42e-05 ps=1.42e-05 m={idle_gates}
+* The kit's NMOS leaks far less per um at short L (80 times less at 0.13 um than at 2 um at ss and
+* 0 C) and more per um in wide fingers, so the idle devices use 10 um fingers, the widest the model
+* covers, at the length that leaks most per um at each corner. Capacitance per um is the same.
+xidle vdd vss vss vss sg13_lv_nmos w=20u l={idle_length} ng=2 ad=3.8e-12 as=6.8e-12 pd=2.076e-05 ps=4.136e-05 m={idle_gates}
 .ends

@@ -29,13 +29,14 @@ and the clock grid keep switching. The rest of the load is a few device instance
        ``data_gates`` gates of 11 um by 10 um. It switches only with ``act`` high, once every two
        cycles.
    * - idle logic
-     - ``idle_gates`` off NMOS of 10 um by 2 um from vdd to ground, leakage only.
+     - ``idle_gates`` off NMOS from vdd to ground, each 20 um wide in two 10 um fingers and
+       ``idle_length`` long, leakage only.
 
 The tile has 100 PSP devices: 64 in the flops, 22 in the xor2 and mux2, 4 in the two
 ``inv_4`` cells and 10 device instances. The earlier tile had 174.
 
 Three effects set the ranking. The switched charge of a wire rises as vdd, 1.143 times from 0.42
-to 0.48 V. The leakage of a long off NMOS rises only about 1.05 times, but the replica runs 3.0
+to 0.48 V. The leakage of the idle NMOS rises only 1.04 to 1.05 times, but the replica runs 3.0
 times faster at 0.48 V at typ, 5.5 times at slow_cold and 1.85 times at fast_hot, so the leakage
 charge per cycle falls by that much. The charge of a gate load near threshold rises faster than
 vdd (1.20 times at ff and 85 C for the data gates). So an idle tile is cheaper per cycle at
@@ -47,8 +48,10 @@ Values per corner
 -----------------
 
 The deck knows the corner only by Vin (the parameter ``vdd``), so every value is a conditional
-on it. The leakage is about the same current at every corner, while the switched capacitance
-follows the replica frequency, which spreads over 100 times between corners.
+on it. The switched capacitance follows the replica frequency, which spreads over 100 times
+between corners. The leakage at 0.42 V is 18 uA at typ and 14 uA at fast_hot. At slow_cold it is
+8 uA, the least that keeps 0.48 V about 15 % cheaper at activity 0, because there the idle devices
+cost 23 pF on vdd for every microampere (see "Capacitance on vdd").
 
 .. list-table::
    :header-rows: 1
@@ -58,11 +61,11 @@ follows the replica frequency, which spreads over 100 times between corners.
      - typ (1.20 V)
      - fast_hot (1.32 V)
    * - ``grid_drive`` (units)
-     - 16
+     - 24
      - 4
      - 1
    * - ``grid_wire``
-     - 45 pF
+     - 67 pF
      - 2.5 pF
      - 0.05 pF
    * - ``data_drive`` (units)
@@ -70,13 +73,17 @@ follows the replica frequency, which spreads over 100 times between corners.
      - 4
      - 2
    * - ``data_gates``
-     - 75
+     - 37
      - 7
      - 5
    * - ``idle_gates``
-     - 150,000
-     - 10,000
-     - 245
+     - 13,700
+     - 1,930
+     - 46
+   * - ``idle_length``
+     - 2 um
+     - 1 um
+     - 0.7 um
    * - ``driver_length``
      - 0.3 um
      - 0.13 um
@@ -84,7 +91,60 @@ follows the replica frequency, which spreads over 100 times between corners.
 
 At slow_cold the drivers are 0.3 um long, because at minimum length the grid fell only to
 0.28 V (failure note "Tile clock grid does not swing at slow_cold with minimum-length drivers").
-With the values above it swings from rail to rail at 0.42 and 0.48 V there.
+With the values above it swings from rail to rail at 0.42 and 0.48 V there. This was checked
+with the tile alone on a pulse clock at the replica's period, in a deck kept outside the
+repository.
+
+Idle devices
+------------
+
+The idle devices are chosen for the most leakage per femtofarad they put on vdd. Their
+capacitance is the gate-drain overlap and the drain junction, about 0.67 fF per um of width
+whatever the length. Their leakage per um depends strongly on the geometry. The kit's NMOS
+leaks far less at short channels, where its threshold is higher, and more in wide fingers.
+``python3 sweeps/tile_load.py --idle-device`` sweeps one off ``sg13_lv_nmos`` (gate, source and
+bulk at ground, drain at 0.42 V, junction areas as the kit computes them) at each corner. The
+leakage per um of width with 10 um fingers is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - L (um)
+     - slow_cold (pA/um)
+     - typ (pA/um)
+     - fast_hot (pA/um)
+   * - 0.13
+     - 0.30
+     - 30
+     - 1,750
+   * - 0.3
+     - 6.5
+     - 236
+     - 10,800
+   * - 0.7
+     - 20.5
+     - 456
+     - 15,400
+   * - 1
+     - 25.0
+     - 478
+     - 14,400
+   * - 2
+     - 29.0
+     - 434
+     - 10,800
+   * - 3
+     - 29.0
+     - 382
+     - 8,530
+
+So ``idle_length`` is 2 um at slow_cold, 1 um at typ and 0.7 um at fast_hot. At minimum length
+the devices would need 100 times the width at slow_cold. With 2 um fingers, as in the previous
+tile, the same run gives 10.2 pA/um at slow_cold and L = 2 um, 2.8 times less than 10 um
+fingers, and 10 um is the widest finger the kit's model covers. The leakage rises 1.04
+(slow_cold) to 1.05 times (typ, fast_hot) from 0.42 to 0.48 V at the chosen lengths, so the
+devices keep the ranking that the previous tile had. The figures are for one device at the
+kit's nominal models.
 
 Results
 -------
@@ -116,75 +176,76 @@ simulated here.
    * - typ
      - 0
      - 30.5
-     - 62.0
+     - 62.1
      - 8.900
      - 27.09
-     - 3.431
-     - 2.287
-     - 0.667
+     - 3.432
+     - 2.292
+     - 0.668
      - 2.32
      - 0.48 V
    * - typ
      - 1
      - 41.3
-     - 102.4
+     - 102.5
      - 8.900
      - 27.09
-     - 4.641
-     - 3.779
-     - 0.814
-     - 2.83
+     - 4.643
+     - 3.784
+     - 0.815
+     - 2.84
      - 0.48 V
    * - slow_cold
      - 0
-     - 27.2
-     - 90.9
+     - 25.6
+     - 119.6
      - 0.660
-     - 3.620
-     - 41.18
-     - 25.10
-     - 0.610
-     - 3.82
+     - 3.621
+     - 38.83
+     - 33.02
+     - 0.851
+     - 5.33
      - 0.48 V
    * - slow_cold
      - 1
-     - 33.5
-     - 135.5
+     - 28.8
+     - 142.2
      - 0.660
-     - 3.620
-     - 50.80
-     - 37.42
-     - 0.737
-     - 4.62
+     - 3.621
+     - 43.71
+     - 39.27
+     - 0.898
+     - 5.63
      - 0.48 V
    * - fast_hot
      - 0
-     - 28.2
-     - 44.4
+     - 28.3
+     - 44.7
      - 61.71
      - 114.06
-     - 0.457
-     - 0.389
-     - 0.852
+     - 0.459
+     - 0.392
+     - 0.854
      - 1.80
      - 0.48 V
    * - fast_hot
      - 1
-     - 86.2
-     - 173.5
+     - 86.4
+     - 173.8
      - 61.71
      - 114.06
-     - 1.398
-     - 1.521
+     - 1.400
+     - 1.524
      - 1.089
      - 2.30
      - 0.42 V
 
-The load stays between 27.2 and 173.5 uA. At activity 0 the 0.48 V setpoint is cheaper per cycle
-by 33 % at typ, 39 % at slow_cold and 14.8 % at fast_hot, while it draws 1.8 to 3.8 times the
-power. At activity 1 the two setpoints are 19 % (typ) and 26 % (slow_cold) apart in favour of
-0.48 V, and at fast_hot 0.48 V costs 8.9 % more per cycle than 0.42 V. The replica's frequencies match the table in
-"Replica frequency and prescaler" to within 0.2 %, so the tile's clock load does not slow it.
+The load stays between 25.6 and 173.8 uA. At activity 0 the 0.48 V setpoint is cheaper per cycle
+by 33 % at typ, 14.9 % at slow_cold and 14.6 % at fast_hot, while it draws 1.8 to 5.3 times the
+power. At activity 1 the two setpoints are 18.5 % (typ) and 10.2 % (slow_cold) apart in favour of
+0.48 V, and at fast_hot 0.48 V costs 8.9 % more per cycle than 0.42 V. The replica's frequencies
+match the table in "Replica frequency and prescaler" to within 0.2 %, so the tile's clock load
+does not slow it.
 
 Ranking in the whole bench
 --------------------------
@@ -225,8 +286,76 @@ the check does see a path that is too slow.
 Capacitance on vdd
 ------------------
 
-The idle devices put capacitance on vdd as well as leakage. Ramping vdd by 10 mV at 0.42 V with
-the clock stopped gives 1.06 nF for the tile at slow_cold, 76 pF at typ and 9 pF at fast_hot, so
-at slow_cold the tile doubles the 1 nF decap that the whole bench places. The switched charge is
-also large there. By its capacitance the grid takes about 20 pC from the decap in one edge every
-replica cycle, which is about 20 mV on 1 nF. Neither was run in the whole bench yet.
+The tile's capacitance on vdd adds to the 1 nF decap that the whole bench places, so it changes
+the converter's loop and the energy bookkeeping. ``python3 sweeps/tile_load.py --capacitance``
+measures it on the tile alone, with ``act`` low and the clock held low or high. After an
+operating point it runs an AC analysis of the vdd source at 10 kHz and takes the capacitance
+from the imaginary part of its current, so the leakage, which is real, drops out. The figures
+are from the schematic at nominal models:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vdd (V)
+     - Clock low (pF)
+     - Clock high (pF)
+     - Idle devices alone (pF)
+     - Static current (uA)
+   * - slow_cold
+     - 0.42
+     - 289.5
+     - 185.7
+     - 184
+     - 7.95
+   * - slow_cold
+     - 0.48
+     - 290.1
+     - 184.0
+     - 184
+     - 8.30
+   * - typ
+     - 0.42
+     - 37.3
+     - 26.2
+     - 25.8
+     - 18.47
+   * - typ
+     - 0.48
+     - 37.3
+     - 26.0
+     - 25.8
+     - 19.42
+   * - fast_hot
+     - 0.42
+     - 7.3
+     - 7.3
+     - 0.6
+     - 14.36
+   * - fast_hot
+     - 0.48
+     - 7.5
+     - 0.9
+     - 0.6
+     - 15.13
+
+The idle devices alone are ``idle_gates`` times the 13.4 fF of one device from the
+``--idle-device`` run. With the clock low the grid rests high, so its wire hangs on vdd through the
+drivers' PMOS. The data bus rests at whichever level the flops settled in the operating point, and
+where it is high the data gates hang on vdd too (fast_hot at 0.42 V with the clock high). The
+larger of the two columns is therefore the worst case. Before this change the idle logic was
+150,000 devices of 10 um by 2 um in 2 um fingers. The same decks, pointed at that tile (commit
+62140a5), gave 1.10 nF at slow_cold with the clock low, 76 pF at typ and 8.3 pF at fast_hot
+(failure note "Tile idle logic puts a nanofarad on vdd at slow_cold").
+
+At typ and fast_hot the tile stays under 40 pF. At slow_cold it is 290 pF, which is more than
+the 100 pF we aimed for, and the rules of the tile do not allow much less. With the switched
+charge rising 1.15 times from 0.42 to 0.48 V and the leakage charge falling 5.3 times, the
+leakage must be at least 26 % of the charge per cycle at 0.42 V to make 0.48 V 10 % cheaper, and
+31 % for the 15 % we keep. At 25 uA of load that is 7.7 uA, or 180 pF of idle devices, and even
+at the limits of 20 uA and 10 % it is 5.2 uA, or 120 pF, before the grid's 67 pF. The grid
+wire is the cheaper way to hold the load up, 3.6 pF per microampere against 23 pF for leakage.
+
+The switched charge is also large at slow_cold. By its capacitance the grid takes about 28 pC
+from the decap in one edge every replica cycle, which is about 28 mV on 1 nF at 0.42 V. Neither the
+capacitance nor this step was run in the whole bench yet.

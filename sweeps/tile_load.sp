@@ -2,7 +2,8 @@ Tile pipeline with the replica, its counter and the shifters on a fixed vdd
 
 * Run through sweeps/tile_load.py, which sets the corner's models and the parameters below.
 * With check_period above 0 the deck instead clocks the tile alone from a pulse source of that
-* period and counts the cycles in which a flop missed its toggle.
+* period and counts the cycles in which a flop missed its toggle. With cap_clock at 0 or 1 it holds
+* the tile's clock at that level and takes the tile's capacitance on vdd from a 10 kHz AC run.
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -12,9 +13,11 @@ Tile pipeline with the replica, its counter and the shifters on a fixed vdd
 .param vtile = 0.42
 .param activity = 1
 .param check_period = 0
-* the control block sees these two
+.param cap_clock = -1
+* the control block sees these
 .csparam vtile = {vtile}
 .csparam check_period = {check_period}
+.csparam cap_clock = {cap_clock}
 
 .include ../spice/replica.sp
 .include ../spice/replica_counter.sp
@@ -28,7 +31,7 @@ Tile pipeline with the replica, its counter and the shifters on a fixed vdd
 .param tmax = {ring_period / 160}
 .param tstop = {16 * ring_period}
 
-vtile_source vtile_node 0 {vtile}
+vtile_source vtile_node 0 dc {vtile} ac 1
 vin_source vin 0 {vdd}
 ract_high vtile_node act {activity > 0.5 ? 1k : 1e12}
 ract_low act 0 {activity > 0.5 ? 1e12 : 1k}
@@ -40,6 +43,13 @@ vcheck clock 0 pulse(0 {vtile} {check_period} {0.03 * check_period} {0.03 * chec
 xtile clock act vtile_node 0 tile_pipeline
 .tran {check_period / 160} {30 * check_period} 0 {check_period / 160}
 .save v(clock) v(xtile.q0) v(xtile.q1)
+
+.elseif (cap_clock >= 0)
+
+* tile alone with its clock held, for the capacitance on vdd
+vhold clock 0 {cap_clock * vtile}
+xtile clock act vtile_node 0 tile_pipeline
+.save i(vtile_source)
 
 .else
 
@@ -71,6 +81,16 @@ xtile tile_clk act vtile_node 0 tile_pipeline
 
 .control
 set num_threads=1
+if cap_clock >= 0
+  * the leakage is real, the capacitance imaginary, at 10 kHz
+  op
+  let static_ua = -i(vtile_source) * 1e6
+  echo static_ua = $&static_ua
+  ac lin 1 10k 10k
+  let capacitance_pf = imag(-i(vtile_source)) / (2 * pi * 1e4) * 1e12
+  echo capacitance_pf = $&capacitance_pf
+  quit
+end
 run
 rusage totiter
 let half = vtile / 2

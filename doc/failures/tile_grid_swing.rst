@@ -19,3 +19,8 @@ wide as their NMOS. The grid wire was cut to 45 pF with 16 drive units. Clocked 
 the replica's period, the tile's grid then swings from rail to rail at 0.42 and 0.48 V. At typ and fast_hot the drivers
 stay at minimum length, because there their own gate load would otherwise be most of the tile's
 switched charge.
+
+When the idle logic was cut back (failure note "Tile idle logic puts a nanofarad on vdd at
+slow_cold"), the grid at slow_cold grew to 67 pF with 24 drive units, the same drive per
+picofarad. Clocked alone at the replica's period in a deck kept outside the repository, it still
+swings from rail to rail at 0.42 and 0.48 V.
