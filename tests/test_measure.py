@@ -557,3 +557,51 @@ def test_capture_window_stops_at_the_first_late_edge():
 def test_capture_window_needs_an_edge():
     with pytest.raises(MeasureError):
         measure.capture_window(np.array([0.0, 62.5e-9]), np.array([]), np.array([]))
+
+
+# load step and release
+
+def write_load_step(folder, dip_end=3.0e-6, overshoot_end=6.5e-6, stop=8.0e-6):
+    """0.45 V, a dip to 0.40 V at the step (2 us) that is back within 15 mV at dip_end, and an
+    overshoot to 0.50 V at the release (5 us) that is back within 15 mV at overshoot_end."""
+    time = np.arange(0, stop, 5e-9)
+    vdd = np.full_like(time, 0.45)
+    vdd += np.interp(time, [2e-6, 2.1e-6, dip_end - 10e-9, dip_end], [0, -0.05, -0.016, 0])
+    vdd += np.interp(time, [5e-6, 5.1e-6, overshoot_end - 10e-9, overshoot_end], [0, 0.05, 0.016, 0])
+    rows = ["time v(vdd)"] + [f"{t:.9e} {v:.9e}" for t, v in zip(time, vdd)]
+    (folder / "load_step.txt").write_text("\n".join(rows) + "\n")
+    (folder / "run.log").write_text("step_time = 2e-06\nrelease_time = 5e-06\nsetpoint = 4.5e-01\n")
+
+
+def load_step_figures(folder, monkeypatch, capsys):
+    from wurmep import post
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    code = post.main(["post", "load_step"])
+    output = capsys.readouterr().out
+    return code, dict(line.split(" = ") for line in output.splitlines() if " = " in line), output
+
+
+def test_post_load_step_recovery_and_release(tmp_path, monkeypatch, capsys):
+    write_load_step(tmp_path)
+    code, found, _ = load_step_figures(tmp_path, monkeypatch, capsys)
+    assert code == 0
+    assert float(found["recovery_us"]) == pytest.approx(1.0, abs=0.01)
+    assert float(found["release_back_us"]) == pytest.approx(1.5, abs=0.01)
+
+
+def test_post_load_step_release_not_back_is_said(tmp_path, monkeypatch, capsys):
+    write_load_step(tmp_path, overshoot_end=9e-6)
+    code, found, output = load_step_figures(tmp_path, monkeypatch, capsys)
+    assert code == 0 and "release_back_us" not in found
+    assert "still outside 15 mV" in output
+
+
+def test_post_load_step_not_recovered_before_release_fails(tmp_path, monkeypatch, capsys):
+    write_load_step(tmp_path, dip_end=5.5e-6)
+    assert load_step_figures(tmp_path, monkeypatch, capsys)[0] == 1
+
+
+def test_post_load_step_truncated_before_release_fails(tmp_path, monkeypatch, capsys):
+    write_load_step(tmp_path, stop=4.0e-6)
+    assert load_step_figures(tmp_path, monkeypatch, capsys)[0] == 1
