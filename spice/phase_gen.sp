@@ -18,8 +18,8 @@ xmdn clkd dlyb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1
 xcwc clkd vss cparasitic c=2f
 
 * ph1 needs clk16 and its delayed copy high, ph2 needs both low
+* The group gates take ph1 and ph2 inverted, so ph1 itself is never formed.
 xn1 ph1n clk16 clkd vin vss sg13g2_nand2_1
-xi1 ph1 ph1n vin vss sg13g2_inv_1
 xn2 ph2 clk16 clkd vin vss sg13g2_nor2_1
 xi2 ph2n ph2 vin vss sg13g2_inv_1
 

@@ -25,3 +25,13 @@ with 2 us of settling had given 4.2 mV on the same circuit: vset settles by 0.05
 (1, 2 and 3 us at 0.40, 0.45 and 0.50 V), then 2 us measured. At 0.45 V the bench is the same as
 before. The start itself is the design's: after a reset with vdd held up at 0.50 V, vdd dipped by
 24.5 mV and overshot by 14.3 mV (typ, 20 uA) before it settled, and the datasheet is to say so.
+
+**With the ramped plateaus.** The regulation bench now starts vset from .ic at its target as well,
+but the start decision still holds the DAC at code 0 for about 0.3 us, and vset follows it. In a
+2.3 us copy of the bench at slow_cold and 0.50 V (signoff sim of a copy of the deck that saved vdd
+and vset, schematic), vset fell to 0.448 V at 0.3 us and was back at 0.4987 V only at 2.3 us, and
+vdd fell to 0.481 V at 1.2 us and overshot to 0.504 V at 2.3 us. A copy with the reset released at
+20 ns instead of 100 ns dipped nearly as far (0.461 V), because the decision itself takes three
+clk16 cycles. The first plateau is therefore measured from 0.8 us plus 2 us for each 0.1 V above
+0.40 V (0.8, 1.8 and 2.8 us), and the full run at slow_cold and 0.50 V then read a mean of
+-0.84 mV and 8.1 mV peak-to-peak there.
