@@ -23,18 +23,19 @@ vsearch search_src 0 pwl(0 0 {search_time} 0 '{search_time} + 1n' {search_level}
 rsearch search_src search_in 1k
 
 * setpoint code, which moves to code_after while the node move is high, and the static Vin word
-* move rests low unless a deck drives it
+* move rests low unless a deck drives it. The parentheses are needed: without them ngspice
+* read {a} + {b} * v(move) as a + b whatever move was.
 .param before0 = 'floor(code / 1) - 2 * floor(code / 2)' after0 = 'floor(code_after / 1) - 2 * floor(code_after / 2)'
 .param before1 = 'floor(code / 2) - 2 * floor(code / 4)' after1 = 'floor(code_after / 2) - 2 * floor(code_after / 4)'
 .param before2 = 'floor(code / 4) - 2 * floor(code / 8)' after2 = 'floor(code_after / 4) - 2 * floor(code_after / 8)'
 .param before3 = 'floor(code / 8) - 2 * floor(code / 16)' after3 = 'floor(code_after / 8) - 2 * floor(code_after / 16)'
 .param before4 = 'floor(code / 16) - 2 * floor(code / 32)' after4 = 'floor(code_after / 16) - 2 * floor(code_after / 32)'
 rmove move 0 1meg
-bcode0 code0 0 v = {vdd * before0} + {after0 - before0} * v(move)
-bcode1 code1 0 v = {vdd * before1} + {after1 - before1} * v(move)
-bcode2 code2 0 v = {vdd * before2} + {after2 - before2} * v(move)
-bcode3 code3 0 v = {vdd * before3} + {after3 - before3} * v(move)
-bcode4 code4 0 v = {vdd * before4} + {after4 - before4} * v(move)
+bcode0 code0 0 v = ({vdd * before0}) + ({after0 - before0}) * v(move)
+bcode1 code1 0 v = ({vdd * before1}) + ({after1 - before1}) * v(move)
+bcode2 code2 0 v = ({vdd * before2}) + ({after2 - before2}) * v(move)
+bcode3 code3 0 v = ({vdd * before3}) + ({after3 - before3}) * v(move)
+bcode4 code4 0 v = ({vdd * before4}) + ({after4 - before4}) * v(move)
 vword0 word0 0 '{vdd} * (floor(word / 1) - 2 * floor(word / 2))'
 vword1 word1 0 '{vdd} * (floor(word / 2) - 2 * floor(word / 4))'
 vword2 word2 0 '{vdd} * (floor(word / 4) - 2 * floor(word / 8))'

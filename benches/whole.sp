@@ -29,9 +29,11 @@ areset reset_d reset bench_not
 ahigh one bench_high
 .model bench_high d_pullup
 amoved one closed NULL reset moved NULL bench_flop
-.model bench_flop d_dff(clk_delay=1n set_delay=1n reset_delay=1n)
+* The flop's output is unknown until its first reset event, and the bridge must then give 0 V,
+* or the code bits read halfway between the two codes.
+.model bench_flop d_dff(clk_delay=1n set_delay=1n reset_delay=1n ic=0)
 adrive [moved] [move] bench_drive
-.model bench_drive dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
+.model bench_drive dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=1n t_fall=1n)
 
 .save v(vdd) i(varray) v(vin) v(tile_clk) v(window) v(rank) v(ranked) v(decap_node) v(clk16_in)
 + v(xwurmep.en0) v(xwurmep.en1) v(xwurmep.en2) v(xwurmep.en3) v(xwurmep.en4) v(xwurmep.en5)
