@@ -3,7 +3,7 @@ wurmep group enable retiming: enable edges swept over the clk16 cycle (written b
 * Group 0 is enabled and disabled once for each edge time, group 1 is always on and gives
 * the full ph1 and ph2 widths of the same cycle. The edges have the 0.2 ns slope of the
 * controller's output bridge, and {vdd} is Vin.
-.options method=trap reltol=2e-3 abstol=1e-10 vntol=1e-5 rshunt=1e12 klu
+.options method=gear reltol=2e-3 abstol=1e-10 vntol=1e-5 rshunt=1e12 klu
 .param period=6.25e-08
 .param tstop=9.0625e-06
 

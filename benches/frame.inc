@@ -71,4 +71,4 @@ xwurmep vin vin_array 0 vdd vref clk16_in refclk_in rst_n_in search_in
 * the configuration sets xtrtol to 7. Without the cap a long Newton try across a fast edge can run
 * away to NaN with the kit's OSDI models, and ngspice retries from there until the run stops
 * (failure note "Solver stalls where a slow, high-gain trip fires the ph1 chain").
-.options method=trap reltol=2e-3 abstol=1e-10 vntol=1e-5 rshunt=1e12 klu
+.options method=gear reltol=2e-3 abstol=1e-10 vntol=1e-5 rshunt=1e12 klu

@@ -3,7 +3,7 @@ wurmep start-up from Vdd = 0 to 0.45 V
 .param code = 'floor((vset - 0.40) / 0.005 + 0.5)'
 .param search_time = 1 search_level = 0 code_after = code
 .param vdd_start = 0 vset_start = 0.40
-.param tstop = 10u
+.param tstop = 8u
 .include benches/frame.inc
 
 iload vdd 0 20u

@@ -13,14 +13,21 @@ iterations a point times 10 to 13 us a device, the more the more runs share the 
 Integration settings
 --------------------
 
-Every bench of the whole top uses trap with reltol 2e-3, abstol 1e-10, vntol 1e-5 and KLU
+Every bench of the whole top uses gear with reltol 2e-3, abstol 1e-10, vntol 1e-5 and KLU
 (``benches/frame.inc``), ``set xtrtol=7`` (``signoff/wurmep.toml``, because ngspice keeps trtol at 1
 once XSPICE devices are in the circuit), and a maximum step of 0.25 ns in its ``.tran`` line. The step
 limit is the fix of the solver stall (failure note "Solver stalls where a slow, high-gain trip fires
 the ph1 chain"). It also sets most of the points: between edges every step is 0.25 ns, so a simulated
-microsecond holds about 4,300 points and 14,000 to 17,000 iterations whatever the tolerances are. A
+microsecond holds about 4,300 points and 14,000 to 19,000 iterations whatever the tolerances are. A
 looser reltol (5e-3) saved 4 % of the iterations on a 1.5 us slice of the regulation bench at typ, and
 ``.options bypass=1`` changed nothing, so both were left out.
+
+Trap passed the accuracy pair below as well (charge per cycle within 0.056 % and mean vdd within
+0.037 mV at all three corners) and takes a few per cent fewer iterations, but the startup bench at
+slow_cold stopped with "timestep too small" at 2.941 us with it, 3.8 ns after a rising edge of clk16
+where ph1 starts. The same deck with gear, and with trap and a 0.2 ns step, ran past that point, and
+gear ran all 10 us (151,198 iterations, 996 s). So the benches use gear. These were copies of
+signoff's run folder for that run, schematic.
 
 Accuracy
 --------
@@ -61,9 +68,62 @@ These are ``python3 tools/slice_runs.py accuracy typ`` and the same for slow_col
 Cost of each bench
 ------------------
 
-BUDGET_TABLE
+.. list-table:: measured cost a simulated microsecond, and the cost of each bench in CI
+   :header-rows: 1
+
+   * - Bench
+     - Runs in CI
+     - Simulated a run
+     - Measured
+     - CPU in all
+   * - regulation
+     - 27 (3 setpoints, 3 corners, 3 samples)
+     - 4.4, 8.0 and 6.8 us at 0.40, 0.45 and 0.50 V
+     - 98 s/us at typ (0.40 V), 99 to 109 s/us at slow_cold (0.40, 0.45 and 0.50 V, 14,200
+       iterations/us), 125 s/us at fast_hot (0.45 V)
+     - about 320 min
+   * - load_step
+     - 3
+     - 8.0 us
+     - 125 s/us at fast_hot (18,900 iterations/us)
+     - about 45 min
+   * - startup
+     - 3
+     - 8 us
+     - 100 s/us at slow_cold with gear (15,100 iterations/us)
+     - about 45 min
+   * - overhead
+     - 1
+     - 4.8 us
+     - 102 s/us at typ
+     - 8 min
+   * - level_shift, and its planted fault
+     - 3 and 3
+     - its own step, 36 replica periods
+     - 32 to 36 s a run
+     - 4 min
+   * - whole
+     - 6 (2 activities, 3 corners)
+     - 24.5 us at typ (it stops when ranked rises), about 30 us at slow_cold, about 23 us at fast_hot
+     - 137 s/us at typ (16,660 iterations/us, 408,104 in all, 3,350 s a run)
+     - about 380 min, the slow_cold runs about 75 min each
+
+The measured rates come from whole runs of each bench, or of one setpoint of it, with ``signoff sim``
+on this circuit (schematic, nominal), with five to eight runs on the eight cores and trap, before the
+benches moved to gear (a few per cent more iterations, up to 18 % at fast_hot in the first cut's 4 us
+runs). The rates at the corners not listed are taken as those of the nearest measured bench, and the
+whole bench's slow_cold and fast_hot lengths are estimates from the Gray moves there.
 
 Cost of CI
 ----------
 
-CI_COST
+All of it is about 800 CPU-minutes, 100 minutes on eight cores with perfect packing. signoff
+starts the runs in the order of the specification's rows, so the whole bench's six runs, the longest
+of all, would start only after the regulation runs, at about 55 minutes, and CI would end after
+about two hours, past its limit of 120 minutes. CI therefore stops each regulation run after about a
+minute, and the regulation rows stay in the pending list with this cost. The other runs go to their
+end. The remaining work is about 510 CPU-minutes, the whole bench's runs start within about 15
+minutes, and CI should end after about 90 to 95 minutes. What is left to gain: the start decision
+pulls vset to 0.40 V for about 0.3 us, and the regulation bench waits 3 us of each 19.2 us for it
+to come back (failure note "The first plateau at 0.50 V measured the start, not the limit cycle"),
+and the array's 128 devices are a fifth of the top.

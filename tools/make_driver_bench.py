@@ -36,7 +36,7 @@ def lines():
     yield "* Group 0 is enabled and disabled once for each edge time, group 1 is always on and gives"
     yield "* the full ph1 and ph2 widths of the same cycle. The edges have the 0.2 ns slope of the"
     yield "* controller's output bridge, and {vdd} is Vin."
-    yield ".options method=trap reltol=2e-3 abstol=1e-10 vntol=1e-5 rshunt=1e12 klu"
+    yield ".options method=gear reltol=2e-3 abstol=1e-10 vntol=1e-5 rshunt=1e12 klu"
     yield f".param period={PERIOD:.4g}"
     yield f".param tstop={stop:.6g}"
     yield ""

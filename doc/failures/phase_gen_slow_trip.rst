@@ -157,7 +157,10 @@ compiled models: an iterate is taken as it comes, without the limiting of ngspic
 and a failed try is retried from where it diverged.
 
 **Fix adopted.** Every bench of the whole top now caps its time step at 0.25 ns (the fourth field
-of its ``.tran``), together with xtrtol 7, trap and KLU. The cause is the simulator's retry from a
+of its ``.tran``), together with xtrtol 7, gear and KLU. Trap was tried first, because it passed the
+accuracy pair and costs a few per cent fewer iterations, but with it the startup bench at slow_cold
+stopped at 2.941 us, 3.8 ns after a rising edge of clk16 where ph1 starts, while gear, and trap with
+a 0.2 ns step, ran past that point ("Run time of the transistor benches"). The cause is the simulator's retry from a
 diverged state, not a node of the circuit, so the limit is the fix and not a workaround that hides
 a design fault. The cost of the limit, measured on the first cut, is about 1.7 times the
 iterations of the same settings without it, because it sets most of the points between edges. The

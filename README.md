@@ -12,7 +12,7 @@ cheapest one.
             vin (1.08-1.32 V)                                          vref 0.640 V
              |                                                            |
    clk16 -> phase_gen --ph1/ph2--> sc_driver x32 --gates--> sc_array (32 x 2.5 pF) --> vdd --+-- 1 nF decap, tile
-                                      ^ en[31:0]                                             |
+                 ^ group[5:0] (1, 1, 2, 4, 8, 16 units)                                      |
                                       |                          dac (rppd string) --vset--+ |
    refclk, rst_n, search_en,    +-------------+                                            v v
    code[4:0], vin_word[8:0] --> | wurmep_ctrl | <--up------------------------------ comparator (StrongARM, PMOS in)
@@ -25,7 +25,10 @@ cheapest one.
 
 The comparator samples vdd against vset in the middle of ph2. The controller takes its decision d
 (+1 below, -1 above) at the next rising edge of clk16 and enables N = N_int + d units from the next
-ph1, as a registered thermometer code. N_int carries two fractional bits and moves a quarter unit a
+ph1, as a registered binary code over six groups of 1, 1, 2, 4, 8 and 16 units, so every count has
+exactly one pattern (group 0 is used only for N = 32). phase_gen holds each group's enable in a
+latch that is open only in the dead time before ph1, so a group's phases start and stop whole, and
+the drivers of a group are one instance with m equal to its size. N_int carries two fractional bits and moves a quarter unit a
 decision, or half a unit once eight equal decisions have come in a row, which the cycle-level
 iteration in `wurmep/loop.py` chose over the whole unit first planned (see the failure note "Loop
 rings after the load step with a whole-unit coarse step"). At reset release one comparator decision
@@ -33,10 +36,11 @@ against code 0 (0.40 V) chooses the start. With vdd already above 0.40 V the DAC
 target. From below it the code ramps one code every four clk16 cycles, and N_int stays under 8 units
 until the first reversal or until 16 decisions in a row have asked for more.
 
-After every setpoint change the controller waits at least three REFCLK periods and until the loop
+After every setpoint change the controller waits at least two REFCLK periods and until the loop
 has settled, then measures a window of eight REFCLK periods whose ends snap to the next move of the
-replica's Gray count. It sums the enabled units (S) and counts replica cycles (N_clk), which a
-divide-by-2 prescaler and a 4-bit Gray counter count in the vdd domain, so N_clk is twice the change
+replica's Gray count. An end that waits more than eight REFCLK periods for a Gray move opens or
+closes the window all the same and marks it, so a stopped replica cannot hold the controller. It sums the enabled units (S) and counts replica cycles (N_clk), which a
+divide-by-2 prescaler and a 4-bit Gray counter of our own flip-flops count in the vdd domain, so N_clk is twice the change
 of the count. It forms E_tot = S (vin_word - 2 (80 + code)) vin_word, and compares the last two windows of different
 setpoints by E_tot[n] N_clk[n+1] against E_tot[n+1] N_clk[n]. A window is marked when it was opened
 by the timeout or when the comparator never reversed inside it, and a marked window ranks behind an
@@ -138,11 +142,14 @@ SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is
 
 | Command | What it does |
 |---|---|
-| `make typical` | builds the controller and runs the whole circuit with the tile pipeline at the typical corner, printing its figures (about three hours; with the benches' settings it can stop with "timestep too small", failure note "Solver stalls where a slow, high-gain trip fires the ph1 chain") |
+| `make typical` | a newcomer's first run: builds the controller and runs the regulation bench at 0.45 V and the typical corner, printing its figures (about 15 minutes) |
+| `make whole` | the whole circuit with the tile pipeline at the typical corner, both activities, printing the function and rank figures (about an hour a run) |
 | `make check` | the test command: builds from source, runs the pytest suite, then `signoff run signoff/wurmep.toml` whole |
 | `make test` | the pytest suite alone |
+| `make figures` | every transistor bench at the typical corner |
+| `make driver`, `make counter` | the group enable retiming at slow_cold and fast_hot, and the replica counter from every state at every corner; no row names these benches, so CI does not run them |
 | `make speed`, `make accuracy` | the cost of a 1 us slice of the whole bench with the first cut's and the current integration settings, and the power stage against a tight reference (`CORNERS=typ` for one corner) |
-| `make probe-model`, then `python3 tools/stall_probe.py FOLDER` | reruns a run folder of `signoff sim` with a copy of the kit's PSP103 that prints every Newton iterate beyond 3 V, and lists where the solver diverged (`--stop 2u` shortens the run, `--command "set xtrtol=7"` adds a control line) |
+| `python3 sweeps/tile_load.py --timing` | the tile pipeline's load, replica frequency and timing at every corner ("Tile load") |
 
 ## Layout of the repository
 
@@ -151,8 +158,9 @@ SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is
 | `spice/` | one leaf block a file, and the top `wurmep.sp` with the controller as a d_cosim instance |
 | `rtl/` | the controller in SystemVerilog and its d_cosim shell |
 | `benches/` | the ngspice benches, the shared bench frame and the tile pipeline that loads the whole bench |
-| `wurmep/` | measurements in Python, the cycle-level iteration of the regulation loop, and the reader of the probe model's log |
+| `wurmep/` | measurements in Python and the cycle-level iteration of the regulation loop |
 | `tests/` | pytest cases, with their waveform and log inputs in `tests/cases/` |
 | `sweeps/` | design sweeps run by hand, with their results in `doc/` |
+| `tools/` | generators of the counter and driver timing benches and of the DAC, and the speed and accuracy runs |
 | `signoff/` | the sign-off configuration, the copy of the locked limits, and the pending list |
 | `doc/` | the design review, sweep results, run times and design failures |
