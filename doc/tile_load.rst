@@ -149,15 +149,17 @@ kit's nominal models.
 Results
 -------
 
-The table was made by ``python3 sweeps/tile_load.py --timing``, run from the worktree's root. It
+The table was made by ``python3 sweeps/tile_load.py --timing``, run from the repository's root. It
 runs ``sweeps/tile_load.sp`` directly in ngspice with the kit's corner sections (mos, res and cap
 as in the sign-off corners) on a fixed vdd source, with the replica, the replica counter, the four
 level shifters (vin at the corner's Vin) and the tile. The ring and the counter start running, as
 in the level_shift bench. Each figure is taken over ten whole replica periods after three periods
 of start-up: the mean current from the vdd source, the replica frequency and the charge per
-replica cycle. All figures are from the schematic at nominal models. Another counter with fewer
-devices is being made at the same time, and its current may differ slightly from the counter
-simulated here.
+replica cycle. All figures are from the schematic at nominal models. They were made with the earlier replica
+counter of kit flip-flops. The counter of our own flip-flops that replaced it draws less (at
+0.45 V about 0.2 uA against 0.77 uA at typ and 1.2 uA against 4.3 uA at fast_hot, by the counter
+bench at 1.1 times the replica's frequency), so the currents below run up to about 3 uA high at
+fast_hot, and the table was not made again.
 
 .. list-table::
    :header-rows: 1

@@ -605,3 +605,47 @@ def test_post_load_step_not_recovered_before_release_fails(tmp_path, monkeypatch
 def test_post_load_step_truncated_before_release_fails(tmp_path, monkeypatch, capsys):
     write_load_step(tmp_path, stop=4.0e-6)
     assert load_step_figures(tmp_path, monkeypatch, capsys)[0] == 1
+
+
+# start-up
+
+def write_startup(folder, ring_period=0.65e-6, ring_stops=None, stop=8e-6):
+    """vdd ramps from 0 to 0.45 V by 2 us; the ring runs from 2.5 us with the period given."""
+    time = np.arange(0, stop, 5e-9)
+    vdd = np.interp(time, [0, 2e-6], [0, 0.45])
+    phase = np.clip(time - 2.5e-6, 0, None) / ring_period
+    clock = np.where((time > 2.5e-6) & ((phase % 1) < 0.5), 0.45, 0.0)
+    if ring_stops is not None:
+        clock = np.where(time > ring_stops, 0.0, clock)
+    rows = ["time v(vdd) v(tile_clk)"] + [f"{t:.9e} {v:.9e} {c:.9e}" for t, v, c in zip(time, vdd, clock)]
+    (folder / "startup.txt").write_text("\n".join(rows) + "\n")
+    (folder / "run.log").write_text("setpoint = 4.5e-01\nreset_release = 1e-07\n")
+
+
+def startup_figures(folder, monkeypatch, capsys):
+    from wurmep import post
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    code = post.main(["post", "startup"])
+    output = capsys.readouterr().out
+    return code, dict(line.split(" = ") for line in output.splitlines() if " = " in line)
+
+
+def test_post_startup_slow_ring(tmp_path, monkeypatch, capsys):
+    # vdd enters 15 mV of 0.45 V at 2 us * 435 / 450, 1.8333 us after the release
+    write_startup(tmp_path)
+    code, found = startup_figures(tmp_path, monkeypatch, capsys)
+    assert code == 0
+    assert float(found["settle_us"]) == pytest.approx(2e-6 * 435 / 450 * 1e6 - 0.1, abs=0.01)
+
+
+def test_post_startup_stopped_ring_fails(tmp_path, monkeypatch, capsys):
+    write_startup(tmp_path, ring_stops=5.5e-6)
+    assert startup_figures(tmp_path, monkeypatch, capsys)[0] == 1
+
+
+def test_post_startup_truncated_fails(tmp_path, monkeypatch, capsys):
+    write_startup(tmp_path)
+    lines = (tmp_path / "startup.txt").read_text().splitlines()
+    (tmp_path / "startup.txt").write_text("\n".join(lines[:100]) + "\n1.0e-06 0.2\n")
+    assert startup_figures(tmp_path, monkeypatch, capsys)[0] == 1

@@ -67,8 +67,9 @@ def startup(folder, found):
     settle = measure.settle_time(data["time"], data["v(vdd)"], vset, 15e-3, release)
     if settle is None:
         raise MeasureError("vdd is outside 15 mV of the setpoint at the end of the run")
+    # two periods of the slowest ring at the setpoint (0.7 us at slow_cold)
     last = data["time"][-1]
-    running = measure.rising_edges(data["time"], data["v(tile_clk)"], vset / 2, last - 1e-6, last)
+    running = measure.rising_edges(data["time"], data["v(tile_clk)"], vset / 2, last - 2e-6, last)
     if len(running) < 2:
         raise MeasureError("the replica ring is not running at the end of start-up")
     return {"settle_us": settle * 1e6}

@@ -69,63 +69,55 @@ sign-gradient search in strides of 8, 4, 2 and 1 codes, and afterwards probes th
 
 ## Results
 
-All figures below come from the schematic (no part is drawn yet), at the corner's nominal models
-without mismatch, from runs made on 2026-12-20 on the circuit of this commit. "Run" names the
-command. `build/long.toml` is the sign-off configuration with its run limits raised, as
-`make long-config` writes it (the runs below used a copy of it under another name, which differs only
-in its output folder). Up to ten runs shared the machine's eight cores, so the wall times are
-those of a loaded machine. The regulation bench gives its first plateau more time at 0.50 V since
-the failure note "The first plateau at 0.50 V measured the start, not the limit cycle"; its decks at
-0.40 and 0.45 V are the same as before. The runs at 0.40 and 0.50 V were made from a copy of the
-previous commit (the same circuit) carrying this regulation bench, at 0.40 V in an earlier draft of
-it that gives the same deck there.
+Every figure below comes from the schematic (no part is drawn yet) at the corner's nominal models,
+without mismatch, on the circuit of this commit unless a row says otherwise. "Run" names the command.
+Up to eight runs shared the machine's eight cores.
 
-| Row | Limit | Figure | Corner | Run |
-|---|---|---|---|---|
-| level_shifter | 0 lost edges | 0 lost edges in 18 counts; replica 5.80 MHz, shifters 0.264 uW | typ | `signoff sim signoff/wurmep.toml level_shift --corner typ --samples 0` (68 s) |
-| level_shifter | 0 lost edges | 0 lost edges in 18 counts; replica 0.366 MHz, shifters 0.074 uW | slow_cold | the same with `--corner slow_cold` (82 s) |
-| level_shifter | 0 lost edges | 0 lost edges in 18 counts; replica 48.5 MHz, shifters 1.60 uW | fast_hot | the same with `--corner fast_hot` (74 s) |
-| overhead | at most 12 uW | 10.55 uW, mean vdd 0.4501 V | typ | `signoff sim build/long.toml overhead --corner typ` (18 min) |
-| step_undershoot | at most 60 mV | 19.5 mV | typ | `signoff sim build/long.toml load_step --corner typ` (26 min) |
-| step_undershoot | at most 60 mV | 41.8 mV | slow_cold | the same with `--corner slow_cold,fast_hot` (25 min) |
-| step_undershoot | at most 60 mV | 10.2 mV | fast_hot | the same run (44 min) |
-| step_recovery | at most 3 us | 0.79 us | typ | the load_step run at typ |
-| step_recovery | at most 3 us | 1.45 us | slow_cold | the load_step run at slow_cold |
-| step_recovery | at most 3 us | 0 us (vdd never left the 15 mV band) | fast_hot | the load_step run at fast_hot |
-| vdd_error_450 | within 15 mV | -0.48 mV at 20 uA, -1.69 mV at 150 uA, -2.27 mV at 200 uA (worst -2.27 mV) | typ, 0.45 V | `signoff sim build/long.toml regulation --corner typ --samples 0 --at vset=0.45` (65 min) |
-| ripple | at most 25 mV | 9.6 mV peak-to-peak at 200 uA | typ, 0.45 V | the same run |
-| efficiency, efficiency_typ | at least 52 %, stretch 62 % | 63.5 % at 150 uA (67.2 uW out of 106.0 uW) | typ, 0.45 V | the same run |
-| loop_stability | at most 25 mV | 4.2 mV peak-to-peak at 20 uA | typ, 0.45 V | the same run |
-| vdd_error_400 | within 15 mV | -0.40 mV at 20 uA, -2.22 mV at 200 uA (worst -2.22 mV) | typ, 0.40 V | `signoff sim build/long.toml regulation --corner typ --samples 0 --at vset=0.40` (34 min) |
-| ripple | at most 25 mV | 13.1 mV peak-to-peak at 200 uA | typ, 0.40 V | the same run |
-| loop_stability | at most 25 mV | 6.5 mV peak-to-peak at 20 uA | typ, 0.40 V | the same run |
-| vdd_error_500 | within 15 mV | -2.85 mV at 20 uA, -1.17 mV at 100 uA (worst -2.85 mV) | typ, 0.50 V | the same command with `--at vset=0.50` (48 min) |
-| loop_stability | at most 25 mV | 10.3 mV peak-to-peak at 20 uA | typ, 0.50 V | the same run |
-| vdd_error_400 | within 15 mV | -0.77 mV at 20 uA, -0.11 mV at 200 uA (worst -0.77 mV) | slow_cold, 0.40 V | `signoff sim build/long.toml regulation --corner slow_cold --samples 0 --at vset=0.40` (37 min) |
-| ripple | at most 25 mV | 18.3 mV peak-to-peak at 200 uA | slow_cold, 0.40 V | the same run |
-| loop_stability | at most 25 mV | 4.2 mV peak-to-peak at 20 uA | slow_cold, 0.40 V | the same run |
-| vdd_error_400 | within 15 mV | -0.36 mV at 20 uA, -2.26 mV at 200 uA (worst -2.26 mV) | fast_hot, 0.40 V | the same command with `--corner fast_hot` (40 min) |
-| ripple | at most 25 mV | 17.7 mV peak-to-peak at 200 uA | fast_hot, 0.40 V | the same run |
-| loop_stability | at most 25 mV | 6.6 mV peak-to-peak at 20 uA | fast_hot, 0.40 V | the same run |
-| vdd_error_500 | within 15 mV | +0.01 mV at 20 uA, -0.98 mV at 100 uA (worst -0.98 mV) | fast_hot, 0.50 V | the same command with `--corner fast_hot --at vset=0.50` (94 min) |
-| loop_stability | at most 25 mV | 5.9 mV peak-to-peak at 20 uA | fast_hot, 0.50 V | the same run |
-| vdd_error_450, vdd_error_500, efficiency, and ripple and loop_stability there | as above | no figure: the runs stopped with "timestep too small" at 2.49 us (0.45 V) and 0.93 us (0.50 V) | slow_cold | the same command with `--at vset=0.45` and `--at vset=0.50` |
-| function_tt, function, rank_high, rank_low | within 15 mV, rank agrees | no figure of the bench: with the benches' settings the run at activity 0 stopped with "timestep too small" at 7.67 us. Two runs with a 0.25 ns step limit added (not the benches' settings) reached 24 us without a stop, but the second window had not closed by then, so the bench now stops itself after ranking and runs up to 27 us (failure note "The whole bench ended before its second window closed"). Up to 24 us they gave a mean error of -0.51 and -0.66 mV (activity 0) and -0.93 and -1.66 mV (activity 1) in the two windows, the second one incomplete | typ | copies of `signoff sim build/long.toml whole --corner typ` with `.tran 1n {tstop} 0 0.25n`, 2.6 and 2.8 hours |
-| startup, the regulation rows at fast_hot and 0.45 V, the whole bench at slow_cold and fast_hot, and mismatch | as specified | not run to their end on this circuit outside CI | | |
+### In CI
 
-CI (`bash .ci/run`) runs every bench that a row uses, at every corner and sample. It stops the
-regulation, startup and whole runs after 5 minutes (15 with signoff's patience), because each needs
-34 minutes to 2.5 hours, so those rows stay open in `signoff/pending` with their cost; "Run time of
-the transistor benches" has the figures. A run of `.ci/run` on a fresh clone of the commit "Record
-what step limits and trtol 7 do to the divergences and the cost, read with the probe model", with
-an empty HOME and two long
-runs of the whole bench sharing the machine, took 62 minutes (3,731 s) and ended SIGNOFF OPEN: lock
-PASS, faults PASS (the planted level-shifter fault caught), spec OPEN with level_shifter, overhead,
-step_undershoot and step_recovery met with the figures above (overhead 20 minutes, load_step about
-45 minutes at fast_hot) and every other row in `signoff/pending`. Later commits add pytest cases
-and a control-block fallback to the stall probe (`make test`: 126 passed), make the whole bench
-stop itself after ranking (its deck was checked to start under `signoff sim`; CI stops it after 5
-minutes as before), and change documents. CI was not run again on them.
+CI_TABLE
+
+### Regulation, outside CI
+
+CI stops the regulation runs after about a minute, because with them CI would take about two hours
+("Run time of the transistor benches"), so their rows stay in `signoff/pending`. These runs went to
+their end with `signoff sim build/uncapped.toml regulation --corner C --samples 0 --at vset=V` (what
+`make typical` runs at typ and 0.45 V), one run a line, with trap, before the benches moved to gear
+(the accuracy pair moved charge per cycle by at most 0.06 % between the two). The run at typ and
+0.45 V was made before the replica counter of our own flip-flops replaced the kit's (0.6 uA less
+load at typ).
+
+| Corner, setpoint | Mean error (worst plateau) | Ripple at 200 uA | Efficiency at 150 uA | Limit cycle at 20 uA | Run time |
+|---|---|---|---|---|---|
+| typ, 0.40 V | +2.43 mV (200 uA), -1.82 mV at 20 uA | 19.1 mV | | 8.3 mV | 432 s |
+| typ, 0.45 V | -2.18 mV (200 uA), -1.16 and +1.43 mV at 20 and 150 uA | 8.5 mV | 63.8 % (67.7 uW out of 106.2 uW) | 4.3 mV | 1,233 s |
+| slow_cold, 0.40 V | -1.72 mV (20 uA), -0.47 mV at 200 uA | 21.5 mV | | 5.9 mV | 437 s |
+| slow_cold, 0.45 V | -1.81 mV (200 uA), -0.74 and -0.43 mV at 20 and 150 uA | 4.3 mV | no figure (a copy with a control block lost its power measures) | 3.7 mV | 863 s |
+| slow_cold, 0.50 V | -0.92 mV (100 uA), -0.84 mV at 20 uA | | | 8.1 mV | 744 s |
+| fast_hot, 0.45 V | -0.84 mV (150 uA), -0.17 and -0.69 mV at 20 and 200 uA | 9.2 mV | 51.55 % (67.4 uW out of 130.7 uW), below the 52 % limit | 4.4 mV | 1,004 s |
+
+Not run to their end yet on this circuit: typ and fast_hot at 0.50 V, fast_hot at 0.40 V, and every
+mismatch sample. The efficiency at fast_hot misses the specification's 52 % by 0.45 points. The
+lossless 2:1 array would draw 99 uW there, so the drivers, phase generator, comparator, ladder,
+replica path and leakage take about 32 uW at 1.32 V and 85 C, about 10 uW over the plan's budget.
+
+### Blocks, outside CI
+
+| Bench | Figure | Corner | Run |
+|---|---|---|---|
+| driver_timing | no ph2 of the swept group shorter than the always-enabled group's by more than 0.002 ns; ph1 up to 0.51 ns short where the enable edge met the latch's closing; an edge up to 3.55 ns after clk16 is taken in its own cycle | slow_cold | `make driver` (signoff sim of `driver_timing`), 39,856 points, 118,386 iterations, 454 s |
+| driver_timing | ph2 at most 4e-6 ns short, ph1 at most 0.014 ns; edges up to 2.15 ns after clk16 taken in their own cycle | fast_hot | the same, 40,360 points, 115,492 iterations, 386 s |
+| counter | 0 illegal steps from every start state, 16 counts or more; 213 nA at 17.7 MHz | typ | `make counter` (signoff sim of `counter`), 136 s |
+| counter | 0 illegal steps; 20.3 nA at 1.74 MHz | slow_cold | the same, 156 s |
+| counter | 0 illegal steps; 1.19 uA at 94.0 MHz | fast_hot | the same, 140 s |
+| counter | 0 illegal steps at 0.50 V and 148.5 MHz (1.1 times the replica there) | fast_hot | a copy of the counter bench outside the repository |
+| tile load | 25.6 to 173.8 uA of vdd load; 0.48 V cheaper per replica cycle at activity 0 by 33, 14.9 and 14.6 %; at activity 1, 0.48 V cheaper at typ and slow_cold and 0.42 V cheaper by 8.9 % at fast_hot | all three | `python3 sweeps/tile_load.py --timing` ("Tile load") |
+
+The driver timing runs used trap and still had the ungated ph1 inverter that was dropped later (it
+drove nothing). The kit's Liberty gives sg13g2_dfrbpq_1 a clock-to-Q of 0.24 to 0.49 ns at its slow
+corner (1.08 V, 125 C, 1 to 39 fF, clock slew 0.02 to 0.17 ns) and 0.11 to 0.23 ns at its fast
+corner, so the controller's group code reaches the latches with at least 1.9 ns of margin at
+fast_hot and 3.0 ns at slow_cold, before the clock tree.
 
 The regulation loop's law was fixed on the cycle-level iteration of the charge balance
 (`wurmep/loop.py`, a model, not the transistors): over the three corners and one or two cycles of
