@@ -22,8 +22,8 @@ microsecond holds about 4,300 points and 14,000 to 19,000 iterations whatever th
 looser reltol (5e-3) saved 4 % of the iterations on a 1.5 us slice of the regulation bench at typ, and
 ``.options bypass=1`` changed nothing, so both were left out.
 
-Trap passed the accuracy pair below as well (charge per cycle within 0.056 % and mean vdd within
-0.037 mV at all three corners) and takes a few per cent fewer iterations, but the startup bench at
+Trap passed the accuracy pair as well (charge per cycle within 0.056 % and mean vdd within
+0.037 mV at all three corners, below) and takes about 15 % fewer iterations on the power stage, but the startup bench at
 slow_cold stopped with "timestep too small" at 2.941 us with it, 3.8 ns after a rising edge of clk16
 where ph1 starts. The same deck with gear, and with trap and a 0.2 ns step, ran past that point, and
 gear ran all 10 us (151,198 iterations, 996 s). So the benches use gear. These were copies of
@@ -38,7 +38,7 @@ with a reference (gear, reltol 1e-4, abstol 1e-11, vntol 1e-6, trtol 1, the same
 compares the array input charge per clk16 cycle and the mean vdd over 2 us. The limits are 0.5 % and
 1 mV.
 
-.. list-table:: power stage, 150 uA, 13 units, schematic
+.. list-table:: power stage, 150 uA, 13 units, schematic, benches' settings with gear
    :header-rows: 1
 
    * - Corner
@@ -47,23 +47,31 @@ compares the array input charge per clk16 cycle and the mean vdd over 2 us. The 
      - Charge per cycle
      - Mean vdd
    * - typ
-     - 34,929 points, 142,088 iterations
-     - 12,964 points, 38,186 iterations
-     - 5.06572 pC (-0.056 %)
-     - 0.52598 V (+0.024 mV)
+     - 34,631 points, 139,770 iterations, 5.06855 pC
+     - 14,102 points, 46,944 iterations
+     - 5.06855 pC (+0.000 %)
+     - 0.52597 V (+0.011 mV)
    * - slow_cold
-     - 34,583 points, 139,431 iterations
-     - 12,868 points, 38,441 iterations
-     - 4.86307 pC (+0.040 %)
-     - 0.46003 V (-0.037 mV)
+     - 34,276 points, 137,793 iterations, 4.86113 pC
+     - 14,016 points, 44,520 iterations
+     - 4.86097 pC (-0.003 %)
+     - 0.46008 V (+0.008 mV)
    * - fast_hot
-     - 34,638 points, 139,452 iterations
-     - 13,053 points, 39,081 iterations
-     - 5.20242 pC (-0.017 %)
-     - 0.59155 V (+0.012 mV)
+     - 34,155 points, 136,306 iterations, 5.15848 pC
+     - 14,154 points, 46,281 iterations
+     - 5.20390 pC (+0.880 %, over 0.5 %)
+     - 0.59154 V (-0.654 mV)
 
 These are ``python3 tools/slice_runs.py accuracy typ`` and the same for slow_cold and fast_hot (what
-``make accuracy`` runs), three of them side by side with up to four other runs on the machine.
+``make accuracy`` runs), three of them side by side with up to four other runs on the machine; the
+fast_hot pair was run twice and gave the same figures. The pair misses at fast_hot. The reference
+there moved by 0.86 % (from 5.20330 pC) when the unused ph1 inverter was dropped from phase_gen,
+while the benches' settings give the same charge as that earlier reference, so the measured window
+(0.95 to 2.95 us) most likely still holds the tail of vdd's climb from its .ic of 0.45 V to 0.59 V,
+which the two settings follow a little differently. The bench needs a longer settling time before
+the pair can judge fast_hot; this stays in the pending list. With trap, on the circuit before that
+inverter was dropped, the pair gave -0.056, +0.040 and -0.017 % of charge and +0.024, -0.037 and
++0.012 mV at typ, slow_cold and fast_hot.
 
 Cost of each bench
 ------------------
@@ -122,8 +130,15 @@ starts the runs in the order of the specification's rows, so the whole bench's s
 of all, would start only after the regulation runs, at about 55 minutes, and CI would end after
 about two hours, past its limit of 120 minutes. CI therefore stops each regulation run after about a
 minute, and the regulation rows stay in the pending list with this cost. The other runs go to their
-end. The remaining work is about 510 CPU-minutes, the whole bench's runs start within about 15
-minutes, and CI should end after about 90 to 95 minutes. What is left to gain: the start decision
-pulls vset to 0.40 V for about 0.3 us, and the regulation bench waits 3 us of each 19.2 us for it
-to come back (failure note "The first plateau at 0.50 V measured the start, not the limit cycle"),
-and the array's 128 devices are a fifth of the top.
+end.
+
+In the one CI run of this change (``bash .ci/run`` on a fresh clone, gear, with two other runs on
+the machine for part of the time) the whole took 99 minutes (5,926 s) and the spec check 5,841 s.
+The whole bench's runs started 6 to 17 minutes in and took 3,347 and 3,570 s at typ, 4,129 and
+4,080 s at slow_cold, and 4,384 and 4,833 s at fast_hot, where activity 1's 174 uA at 0.48 V cost
+the most iterations; the last of them ended CI. load_step took 936, 832 and 1,192 s, startup 896,
+802 and 1,107 s, overhead 514 s and level_shift 33 to 42 s at typ, slow_cold and fast_hot. What is
+left to gain: the start decision pulls vset to 0.40 V for about 0.3 us, and the regulation bench
+waits 3 us of each 19.2 us for it to come back (failure note "The first plateau at 0.50 V measured
+the start, not the limit cycle"), and the array's 128 devices are a fifth of the top. The 27
+regulation runs at about 120 s a simulated microsecond would still add about 320 CPU-minutes.

@@ -75,31 +75,58 @@ Up to eight runs shared the machine's eight cores.
 
 ### In CI
 
-CI_TABLE
+`bash .ci/run` on a fresh clone of the commit "Use gear after trap stopped the startup bench at
+slow_cold, ...", with an empty HOME and two other runs on the machine for part of the time, took 99
+minutes (5,926 s, the spec check 5,841 s) and ended SIGNOFF FAIL, on rows that were put right or
+listed after it: the startup bench's post-processing looked for the replica ring over the last 1 us
+only, which held one edge at slow_cold (mended, and the same data then give 2.16 us), and the whole
+bench's rows missed at slow_cold (now in `signoff/pending`). CI was not run again after these
+commits, so its verdict with them, SIGNOFF OPEN, is expected and not seen. The figures below are
+that run's (gear, every run to its end except regulation, which CI stops after about a minute).
+
+| Row | Limit | typ | slow_cold | fast_hot | Run time of a run |
+|---|---|---|---|---|---|
+| function_tt, function | within 15 mV | -1.03 mV (activity 0), -0.93 mV (activity 1) | no figure: the 0.42 V window was marked at both activities (mean errors -1.66 and -1.81 mV) | +0.31 mV (activity 0), -0.56 mV (activity 1) | 3,347 to 4,833 s |
+| rank_low (activity 0) | rank agrees | 0.48 V cheaper by 34 % (1,389 against 2,101 fJ a replica cycle), controller ratio 0.654 against 0.661, rank 1 as expected | no figure (marked window); the controller ranked 0.824 against 0.838 simulated | 0.48 V cheaper by 16 % (242 against 287 fJ), 0.825 against 0.844, rank 1 as expected | |
+| rank_high (activity 1) | rank agrees | 0.48 V first, 0.42 V costs 23 % more (2,825 against 2,294 fJ), 1.254 against 1.232, rank 0 as expected | no figure (marked window); energies only 2.6 % apart, controller ratio 1.25 | 0.42 V first, 0.48 V costs 9.5 % more (1,005 against 918 fJ), 1.078 against 1.095, rank 0 as expected | |
+| step_undershoot | at most 60 mV | 18.8 mV | 35.3 mV | 15.0 mV | 832 to 1,192 s |
+| step_recovery | at most 3 us | 0.63 us | 1.35 us | 0 us (never left the 15 mV band) | |
+| release (datasheet) | none | +18.8 mV, back within 15 mV in 0.85 us | +25.8 mV, back in 1.51 us | +7.8 mV, never out of the band | |
+| startup | at most 20 us | 3.74 us | 2.16 us (from the mended post-processing on that run's data) | 4.50 us | 802 to 1,107 s |
+| overhead | at most 12 uW | 11.35 uW, mean vdd 0.4501 V | | | 514 s |
+| level_shifter | 0 lost edges | 0 in 17 counts, replica 5.80 MHz, shifters 0.250 uW | 0, 0.366 MHz, 0.067 uW | 0, 48.5 MHz, 1.53 uW | 33 to 42 s |
+
+In every whole run the controller's N_clk equalled the replica edges counted in the waveform (or
+differed by one, within the prescaler's two), the group code at the drivers was right in every
+clk16 cycle, and only the slow_cold 0.42 V windows were marked. The planted level-shifter fault was
+caught (faults PASS). The regulation figures come from runs outside CI (below).
 
 ### Regulation, outside CI
 
 CI stops the regulation runs after about a minute, because with them CI would take about two hours
 ("Run time of the transistor benches"), so their rows stay in `signoff/pending`. These runs went to
 their end with `signoff sim build/uncapped.toml regulation --corner C --samples 0 --at vset=V` (what
-`make typical` runs at typ and 0.45 V), one run a line, with trap, before the benches moved to gear
-(the accuracy pair moved charge per cycle by at most 0.06 % between the two). The run at typ and
-0.45 V was made before the replica counter of our own flip-flops replaced the kit's (0.6 uA less
-load at typ).
+`make typical` runs at typ and 0.45 V), one run a line. The rows marked trap ran before the benches
+moved to gear (the accuracy pair moved charge per cycle by at most 0.06 % between the two), and the
+run at typ and 0.45 V was made before the replica counter of our own flip-flops replaced the kit's
+(0.6 uA less load at typ). The run times are those of a machine shared with CI.
 
-| Corner, setpoint | Mean error (worst plateau) | Ripple at 200 uA | Efficiency at 150 uA | Limit cycle at 20 uA | Run time |
+| Corner, setpoint | Mean error (worst plateau) | Ripple at 200 uA | Efficiency at 150 uA | Limit cycle at 20 uA | Settings, run time |
 |---|---|---|---|---|---|
-| typ, 0.40 V | +2.43 mV (200 uA), -1.82 mV at 20 uA | 19.1 mV | | 8.3 mV | 432 s |
-| typ, 0.45 V | -2.18 mV (200 uA), -1.16 and +1.43 mV at 20 and 150 uA | 8.5 mV | 63.8 % (67.7 uW out of 106.2 uW) | 4.3 mV | 1,233 s |
-| slow_cold, 0.40 V | -1.72 mV (20 uA), -0.47 mV at 200 uA | 21.5 mV | | 5.9 mV | 437 s |
-| slow_cold, 0.45 V | -1.81 mV (200 uA), -0.74 and -0.43 mV at 20 and 150 uA | 4.3 mV | no figure (a copy with a control block lost its power measures) | 3.7 mV | 863 s |
-| slow_cold, 0.50 V | -0.92 mV (100 uA), -0.84 mV at 20 uA | | | 8.1 mV | 744 s |
-| fast_hot, 0.45 V | -0.84 mV (150 uA), -0.17 and -0.69 mV at 20 and 200 uA | 9.2 mV | 51.55 % (67.4 uW out of 130.7 uW), below the 52 % limit | 4.4 mV | 1,004 s |
+| typ, 0.40 V | +2.43 mV (200 uA), -1.82 mV at 20 uA | 19.1 mV | | 8.3 mV | trap, 432 s |
+| typ, 0.45 V | -2.18 mV (200 uA), -1.16 and +1.43 mV at 20 and 150 uA | 8.5 mV | 63.8 % (67.7 uW out of 106.2 uW) | 4.3 mV | trap, 1,233 s |
+| typ, 0.50 V | -1.17 mV (100 uA), -0.68 mV at 20 uA | | | 3.3 mV | gear, 897 s |
+| slow_cold, 0.40 V | -1.72 mV (20 uA), -0.47 mV at 200 uA | 21.5 mV | | 5.9 mV | trap, 437 s |
+| slow_cold, 0.45 V | -1.82 mV (200 uA), -1.22 and -1.13 mV at 20 and 150 uA | 4.5 mV | 63.95 % (67.3 uW out of 105.3 uW) | 3.8 mV | gear, 891 s |
+| slow_cold, 0.50 V | -0.92 mV (100 uA), -0.84 mV at 20 uA | | | 8.1 mV | trap, 744 s |
+| fast_hot, 0.40 V | -1.70 mV (20 uA), -0.32 mV at 200 uA | 12.5 mV | | 6.4 mV | gear, 634 s |
+| fast_hot, 0.45 V | -0.84 mV (150 uA), -0.17 and -0.69 mV at 20 and 200 uA | 9.2 mV | 51.55 % (67.4 uW out of 130.7 uW), below the 52 % limit | 4.4 mV | trap, 1,004 s |
+| fast_hot, 0.50 V | -0.78 mV (20 uA), -0.76 mV at 100 uA | | | 2.5 mV | gear, 1,224 s |
 
-Not run to their end yet on this circuit: typ and fast_hot at 0.50 V, fast_hot at 0.40 V, and every
-mismatch sample. The efficiency at fast_hot misses the specification's 52 % by 0.45 points. The
-lossless 2:1 array would draw 99 uW there, so the drivers, phase generator, comparator, ladder,
-replica path and leakage take about 32 uW at 1.32 V and 85 C, about 10 uW over the plan's budget.
+No mismatch sample has been run. The efficiency at fast_hot misses the specification's 52 % by 0.45
+points. The lossless 2:1 array would draw 99 uW there, so the drivers, phase generator, comparator,
+ladder, replica path and leakage take about 32 uW at 1.32 V and 85 C, about 10 uW over the plan's
+budget for that corner.
 
 ### Blocks, outside CI
 
