@@ -131,10 +131,11 @@ covers it. A cover marked *not built yet* belongs to a part that is still in the
      - Integration settings chosen against a tight reference, run lengths cut to what each row
        needs, the direct start, shorter trips in phase_gen against the stall (failure note "Solver
        stalls where a slow, high-gain trip fires the ph1 chain"), and the controller's output
-       buffers dropped. Then the 0.25 ns step limit, xtrtol 7, trap and KLU, the grouped drivers
+       buffers dropped. Then the 0.25 ns step limit, xtrtol 7, gear and KLU, the grouped drivers
        with one retiming latch a group (8 devices) in phase_gen, and the leaner counter and tile
-       (E4).
-     - ``make speed`` and its table in "Run time of the transistor benches"; CI's wall time
+       (E4). Still not enough for the 27 regulation runs, which CI stops after about a minute.
+     - the budget table in "Run time of the transistor benches"; CI's wall time (99 minutes in
+       the run of this change)
    * - C3
      - A soft start that first searches for the code nearest vdd cannot work under load, because a
        reset at 0.50 V and 200 uA lets vdd fall through 0.40 V in 0.55 us.
