@@ -161,7 +161,7 @@ SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is
 
 | Command | What it does |
 |---|---|
-| `make typical` | a newcomer's first run: builds the controller and runs the regulation bench at 0.45 V and the typical corner, printing its figures (about 15 minutes) |
+| `make typical` | a newcomer's first run: builds the controller and runs the regulation bench at 0.45 V and the typical corner, printing its figures (15 to 20 minutes) |
 | `make whole` | the whole circuit with the tile pipeline at the typical corner, both activities, printing the function and rank figures (about an hour a run) |
 | `make check` | the test command: builds from source, runs the pytest suite, then `signoff run signoff/wurmep.toml` whole |
 | `make test` | the pytest suite alone |
