@@ -96,8 +96,8 @@ that run's (gear, every run to its end except regulation, which CI stops after a
 | overhead | at most 12 uW | 11.35 uW, mean vdd 0.4501 V | | | 514 s |
 | level_shifter | 0 lost edges | 0 in 17 counts, replica 5.80 MHz, shifters 0.250 uW | 0, 0.366 MHz, 0.067 uW | 0, 48.5 MHz, 1.53 uW | 33 to 42 s |
 
-In every whole run the controller's N_clk equalled the replica edges counted in the waveform (or
-differed by one, within the prescaler's two), the group code at the drivers was right in every
+In every whole run the controller's N_clk was within two of the replica edges counted in the
+waveform (the prescaler divides by two), the group code at the drivers was right in every
 clk16 cycle, and only the slow_cold 0.42 V windows were marked. The planted level-shifter fault was
 caught (faults PASS). The regulation figures come from runs outside CI (below).
 
