@@ -264,13 +264,18 @@ def write_whole(folder, rank, ranked=1, codes=(4, 16), cycles=(80, 160), stray_g
     (folder / "run.log").write_text("\n".join(log) + "\n")
 
 
-def whole_figures(folder, monkeypatch, capsys):
+def post_figures(folder, bench, monkeypatch, capsys):
+    """Exit code, the printed figures and the whole output of the post-processing of a bench."""
     from wurmep import post
 
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    code = post.main(["post", "whole"])
+    code = post.main(["post", bench])
     output = capsys.readouterr().out
-    return code, dict(line.split(" = ") for line in output.splitlines())
+    return code, dict(line.split(" = ") for line in output.splitlines() if " = " in line), output
+
+
+def whole_figures(folder, monkeypatch, capsys):
+    return post_figures(folder, "whole", monkeypatch, capsys)[:2]
 
 
 def test_post_whole_energies_and_rank(tmp_path, monkeypatch, capsys):
@@ -574,12 +579,7 @@ def write_load_step(folder, dip_end=3.0e-6, overshoot_end=6.5e-6, stop=8.0e-6):
 
 
 def load_step_figures(folder, monkeypatch, capsys):
-    from wurmep import post
-
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    code = post.main(["post", "load_step"])
-    output = capsys.readouterr().out
-    return code, dict(line.split(" = ") for line in output.splitlines() if " = " in line), output
+    return post_figures(folder, "load_step", monkeypatch, capsys)
 
 
 def test_post_load_step_recovery_and_release(tmp_path, monkeypatch, capsys):
@@ -623,12 +623,7 @@ def write_startup(folder, ring_period=0.65e-6, ring_stops=None, stop=8e-6):
 
 
 def startup_figures(folder, monkeypatch, capsys):
-    from wurmep import post
-
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    code = post.main(["post", "startup"])
-    output = capsys.readouterr().out
-    return code, dict(line.split(" = ") for line in output.splitlines() if " = " in line)
+    return post_figures(folder, "startup", monkeypatch, capsys)[:2]
 
 
 def test_post_startup_slow_ring(tmp_path, monkeypatch, capsys):
