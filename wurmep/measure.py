@@ -177,7 +177,7 @@ def capture_window(clock_edges, enable_edges, phase_starts):
         after = clock_edges[clock_edges > edge]
         if not len(before) or not len(after):
             continue
-        taken = np.any((phase_starts > before[-1]) & (phase_starts < after[0]) & (phase_starts > edge))
+        taken = np.any((phase_starts > edge) & (phase_starts < after[0]))
         offsets.append((edge - before[-1], bool(taken)))
     if not offsets:
         raise MeasureError("no enable edge inside a whole clock cycle")
