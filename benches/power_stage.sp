@@ -56,7 +56,12 @@ ctile vdd decap_node 1n
 rtile decap_node 0 0.2
 iload vdd 0 {load}
 
-.ic v(vdd)=0.45
+* vdd starts near where 13 units hold 150 uA at each corner's vin (0.526, 0.460 and 0.595 V at
+* typ, slow_cold and fast_hot, measured on this bench). The operating point that ngspice finds
+* under .ic still depends on the linear solver (vdd at 10 ns 0.594 V with KLU and 0.574 V with
+* the default solver at fast_hot), and vdd settles from there with about 0.44 us a time
+* constant, so the window starts at 2.95 us
+.ic v(vdd)={0.46 + 0.548 * (vdd - 1.08)}
 * array charge, integrated by the simulator's own method rather than by .meas over the saved points,
 * which misses part of each ph1 spike
 fcharge 0 charge_node varray 1
@@ -64,11 +69,11 @@ ccharge charge_node 0 1n
 .ic v(charge_node)=0
 
 .save v(vdd) i(varray) v(charge_node)
-.tran 1n 3u 0 0.25n
+.tran 1n 5u 0 0.25n
 
-* 32 clk16 cycles after about 1 us of settling; 1 nF holds 1 V for each nC
-.meas tran charge_start find v(charge_node) at=0.95u
-.meas tran charge_end find v(charge_node) at=2.95u
+* 32 clk16 cycles after about 3 us of settling; 1 nF holds 1 V for each nC
+.meas tran charge_start find v(charge_node) at=2.95u
+.meas tran charge_end find v(charge_node) at=4.95u
 .meas tran charge_pc param='(charge_end - charge_start) * 1e-9 / 32 * 1e12'
-.meas tran vdd_mean avg v(vdd) from=0.95u to=2.95u
+.meas tran vdd_mean avg v(vdd) from=2.95u to=4.95u
 .end

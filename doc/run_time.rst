@@ -33,10 +33,10 @@ Accuracy
 --------
 
 ``make accuracy`` runs ``benches/power_stage.sp`` (phase_gen, the six group drivers and the array, the
-groups of 1, 4 and 8 units enabled, 150 uA, no controller) for 3 us with the benches' settings and
-with a reference (gear, reltol 1e-4, abstol 1e-11, vntol 1e-6, trtol 1, the same step limit), and
-compares the array input charge per clk16 cycle and the mean vdd over 2 us. The limits are 0.5 % and
-1 mV.
+groups of 1, 4 and 8 units enabled, 150 uA, no controller) for 5 us with the benches' settings and
+with a reference (gear, reltol 1e-4, abstol 1e-11, vntol 1e-6, trtol 1, the same step limit, and
+ngspice's default linear solver rather than KLU), and compares the array input charge per clk16
+cycle and the mean vdd over the last 2 us. The limits are 0.5 % and 1 mV.
 
 .. list-table:: power stage, 150 uA, 13 units, schematic, benches' settings with gear
    :header-rows: 1
@@ -47,31 +47,40 @@ compares the array input charge per clk16 cycle and the mean vdd over 2 us. The 
      - Charge per cycle
      - Mean vdd
    * - typ
-     - 34,631 points, 139,770 iterations, 5.06855 pC
-     - 14,102 points, 46,944 iterations
-     - 5.06855 pC (+0.000 %)
-     - 0.52597 V (+0.011 mV)
+     - 57,657 points, 232,345 iterations, 4.87525 pC
+     - 23,471 points, 77,730 iterations
+     - 4.87521 pC (-0.001 %)
+     - 0.52907 V (+0.010 mV)
    * - slow_cold
-     - 34,276 points, 137,793 iterations, 4.86113 pC
-     - 14,016 points, 44,520 iterations
-     - 4.86097 pC (-0.003 %)
-     - 0.46008 V (+0.008 mV)
+     - 57,072 points, 229,059 iterations, 4.84257 pC
+     - 23,360 points, 74,182 iterations
+     - 4.84238 pC (-0.004 %)
+     - 0.46041 V (+0.008 mV)
    * - fast_hot
-     - 34,155 points, 136,306 iterations, 5.15848 pC
-     - 14,154 points, 46,281 iterations
-     - 5.20390 pC (+0.880 %, over 0.5 %)
-     - 0.59154 V (-0.654 mV)
+     - 56,856 points, 226,525 iterations, 4.92544 pC
+     - 23,549 points, 76,515 iterations
+     - 4.92575 pC (+0.006 %)
+     - 0.59559 V (+0.010 mV)
 
 These are ``python3 tools/slice_runs.py accuracy typ`` and the same for slow_cold and fast_hot (what
-``make accuracy`` runs), three of them side by side with up to four other runs on the machine; the
-fast_hot pair was run twice and gave the same figures. The pair misses at fast_hot. The reference
-there moved by 0.86 % (from 5.20330 pC) when the unused ph1 inverter was dropped from phase_gen,
-while the benches' settings give the same charge as that earlier reference, so the measured window
-(0.95 to 2.95 us) most likely still holds the tail of vdd's climb from its .ic of 0.45 V to 0.59 V,
-which the two settings follow a little differently. The bench needs a longer settling time before
-the pair can judge fast_hot; this stays in the pending list. With trap, on the circuit before that
-inverter was dropped, the pair gave -0.056, +0.040 and -0.017 % of charge and +0.024, -0.037 and
-+0.012 mV at typ, slow_cold and fast_hot.
+``make accuracy`` runs), the three side by side with up to 12 other runs on the machine. The pair
+passes at every corner.
+
+An earlier form of the bench started vdd at 0.45 V and measured from 0.95 to 2.95 us. It missed at
+fast_hot, by +0.88 % and then, with vdd started near its final value, by -0.71 % (mean vdd +0.53
+mV). Runs at fast_hot that each changed one setting from the benches' found the cause: with KLU,
+reltol 1e-4, trtol 1, abstol 1e-11 with vntol 1e-6, reltol 1e-3 and trap all gave 4.9299 to 4.9317
+pC, the reference's tolerances with KLU 4.9311 pC, and the benches' settings without KLU 4.9677 pC,
+close to the reference's 4.9670 pC. So the gap was the linear solver, not a tolerance. The operating point that
+ngspice finds under .ic differs between the two solvers (vdd at 10 ns 0.594 V with KLU, 0.574 V
+without), and vdd settles from there with about 0.44 us a time constant, so the early window held
+that difference. Two 6 us runs with and without KLU agreed within 0.001 % of charge and 0.001 mV of mean vdd
+over 3.95 to 5.95 us. The bench now starts vdd near its final value at each corner and measures from
+2.95 to 4.95 us.
+
+With trap, on the circuit before an unused inverter was dropped from phase_gen and with the early
+window, the pair gave -0.056, +0.040 and -0.017 % of charge and +0.024, -0.037 and +0.012 mV at typ,
+slow_cold and fast_hot.
 
 Cost of each bench
 ------------------
