@@ -49,7 +49,8 @@ vword8 word8 0 '{vdd} * (floor(word / 256) - 2 * floor(word / 512))'
 .include spice/wurmep.sp
 
 * tile decap with its series resistance
-ctile vdd decap_node 1n
+.param c_tile = 1n
+ctile vdd decap_node {c_tile}
 rtile decap_node 0 0.2
 
 xwurmep vin vin_array 0 vdd vref clk16_in refclk_in rst_n_in search_in

@@ -42,7 +42,14 @@ iload vdd 0 pwl(0 20u {light_end} 20u '{light_end} + ramp' {mid_load} {mid_end} 
 .meas tran swing_light pp v(vdd) from='light_end - span' to={light_end}
 .meas tran limit_cycle_mv param='swing_light * 1000'
 
-.meas tran power_out avg par('v(vdd) * mid_load') from='mid_end - span' to={mid_end}
+* The converter's output power is the load's plus what the decap stored over the span. vdd may
+* start and end the span at different phases of the limit cycle, or still be climbing back from
+* the ramp, and without the decap term the same runs gave efficiencies up to 4.8 points off
+* (slow_cold, vdd 12 mV higher at the span's end than at its start).
+.meas tran power_load avg par('v(vdd) * mid_load') from='mid_end - span' to={mid_end}
+.meas tran vdd_span_start find v(vdd) at='mid_end - span'
+.meas tran vdd_span_end find v(vdd) at={mid_end}
+.meas tran power_out param='power_load + 0.5 * c_tile * (vdd_span_end * vdd_span_end - vdd_span_start * vdd_span_start) / span'
 .meas tran power_in avg par('-v(vin) * i(vsupply) - v(vref) * i(vreference)') from='mid_end - span' to={mid_end}
 .meas tran efficiency_pct param='power_out / power_in * 100'
 .end
