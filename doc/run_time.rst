@@ -141,13 +141,28 @@ about two hours, past its limit of 120 minutes. CI therefore stops each regulati
 minute, and the regulation rows stay in the pending list with this cost. The other runs go to their
 end.
 
-In the one CI run of this change (``bash .ci/run`` on a fresh clone, gear, with two other runs on
-the machine for part of the time) the whole took 99 minutes (5,926 s) and the spec check 5,841 s.
-The whole bench's runs started 6 to 17 minutes in and took 3,347 and 3,570 s at typ, 4,129 and
-4,080 s at slow_cold, and 4,384 and 4,833 s at fast_hot, where activity 1's 174 uA at 0.48 V cost
-the most iterations; the last of them ended CI. load_step took 936, 832 and 1,192 s, startup 896,
-802 and 1,107 s, overhead 514 s and level_shift 33 to 42 s at typ, slow_cold and fast_hot. What is
-left to gain: the start decision pulls vset to 0.40 V for about 0.3 us, and the regulation bench
-waits 3 us of each 19.2 us for it to come back (failure note "The first plateau at 0.50 V measured
-the start, not the limit cycle"), and the array's 128 devices are a fifth of the top. The 27
-regulation runs at about 120 s a simulated microsecond would still add about 320 CPU-minutes.
+In the CI run of the commit "Use gear after trap stopped the startup bench at slow_cold, ..."
+(``bash .ci/run`` on a fresh clone, gear, with two other runs on the machine for part of the time)
+the whole took 99 minutes (5,926 s) and the spec check 5,841 s. The whole bench's runs started 6 to
+17 minutes in and took 3,347 and 3,570 s at typ, 4,129 and 4,080 s at slow_cold, and 4,384 and
+4,833 s at fast_hot, where activity 1's 174 uA at 0.48 V cost the most iterations; the last of them
+ended CI. load_step took 936, 832 and 1,192 s, startup 896, 802 and 1,107 s, overhead 514 s and
+level_shift 33 to 42 s at typ, slow_cold and fast_hot.
+
+In the CI run of the commit "Count the decap's stored energy in the regulation bench's efficiency,
+..." (the same circuit, nothing else on the machine for its first 40 minutes and one or two runs
+after that) CI took 84 minutes (5,022 s) and the spec check 4,954 s, because the whole bench at
+fast_hot and activity 1 stopped at 18.13 us after 3,336 s ("Timestep too small", failure note
+"Solver stalls where a slow, high-gain trip fires the ph1 chain"); had it run to its end as before,
+CI would have taken about 90 to 100 minutes. The other whole runs took 3,288 and 3,494 s at typ, 3,767 and
+3,705 s at slow_cold and 3,885 s at fast_hot, load_step 1,049, 858 and 1,287 s, startup 995, 875
+and 1,253 s, overhead 508 s and level_shift about 30 s.
+
+The 27 regulation runs with their mismatch samples, run outside CI with ``signoff sim`` one corner
+a clone and the three corners side by side, took 66 minutes of the whole machine (a run 1,538 to
+3,238 s of wall time with up to 30 runs on the eight cores), beside a few accuracy runs. Added to CI
+they would start first, in row order, and push the whole runs, which end CI, back by about that
+much. What is left to gain: the start decision pulls vset to 0.40 V for about 0.3 us, and the
+regulation bench waits 3 us of each 19.2 us for it to come back (failure note "The first plateau at
+0.50 V measured the start, not the limit cycle"), and the array's 128 devices are a fifth of the
+top.

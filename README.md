@@ -75,30 +75,35 @@ Up to eight runs shared the machine's eight cores.
 
 ### In CI
 
-`bash .ci/run` on a fresh clone of the commit "Use gear after trap stopped the startup bench at
-slow_cold, ...", with an empty HOME and two other runs on the machine for part of the time, took 99
-minutes (5,926 s, the spec check 5,841 s) and ended SIGNOFF FAIL, on rows that were put right or
-listed after it: the startup bench's post-processing looked for the replica ring over the last 1 us
-only, which held one edge at slow_cold (mended, and the same data then give 2.16 us), and the whole
-bench's rows missed at slow_cold (now in `signoff/pending`). CI was not run again after these
-commits, so its verdict with them, SIGNOFF OPEN, is expected and not seen. The figures below are
-that run's (gear, every run to its end except regulation, which CI stops after about a minute).
+`bash .ci/run` on a fresh clone of the commit "Count the decap's stored energy in the regulation
+bench's efficiency, ...", with an empty HOME and one or two other runs on the machine in its last 45 minutes,
+took 84 minutes (5,022 s, the spec check 4,954 s) and ended SIGNOFF OPEN: lock PASS, faults PASS,
+spec OPEN with 6 of 23 rows met (function_tt, step_undershoot, step_recovery, startup, overhead,
+level_shifter) and every other row in `signoff/pending`. One run did not reach its end: the whole
+bench at fast_hot and activity 1 stopped at 18.13 us, inside its second window, with "Timestep too
+small" (3.1e-22 s), so function and rank_high have no figure there from this run; the figures in
+that column are from the CI run before it (commit "Use gear after trap stopped the startup bench at
+slow_cold, ...", the same circuit), where the same run went to its end in 4,833 s. The stop is in
+the failure note "Solver stalls where a slow, high-gain trip fires the ph1 chain" and in
+`signoff/pending`, where the rows it hit are listed. Every other run went to its end, except the
+regulation runs, which CI stops after about a minute. The commits after this one change only the
+pending list's reasons and documents.
 
 | Row | Limit | typ | slow_cold | fast_hot | Run time of a run |
 |---|---|---|---|---|---|
-| function_tt, function | within 15 mV | -1.03 mV (activity 0), -0.93 mV (activity 1) | no figure: the 0.42 V window was marked at both activities (mean errors -1.66 and -1.81 mV) | +0.31 mV (activity 0), -0.56 mV (activity 1) | 3,347 to 4,833 s |
+| function_tt, function | within 15 mV | -1.03 mV (activity 0), -0.93 mV (activity 1) | no figure: the 0.42 V window was marked at both activities (mean errors -1.66 and -1.81 mV) | +0.31 mV (activity 0); activity 1 stopped at 18.13 us, -0.56 mV in the run before | 3,288 to 3,886 s |
 | rank_low (activity 0) | rank agrees | 0.48 V cheaper by 34 % (1,389 against 2,101 fJ a replica cycle), controller ratio 0.654 against 0.661, rank 1 as expected | no figure (marked window); the controller ranked 0.824 against 0.838 simulated | 0.48 V cheaper by 16 % (242 against 287 fJ), 0.825 against 0.844, rank 1 as expected | |
-| rank_high (activity 1) | rank agrees | 0.48 V first, 0.42 V costs 23 % more (2,825 against 2,294 fJ), 1.254 against 1.232, rank 0 as expected | no figure (marked window); energies only 2.6 % apart, controller ratio 1.25 | 0.42 V first, 0.48 V costs 9.5 % more (1,005 against 918 fJ), 1.078 against 1.095, rank 0 as expected | |
-| step_undershoot | at most 60 mV | 18.8 mV | 35.3 mV | 15.0 mV | 832 to 1,192 s |
+| rank_high (activity 1) | rank agrees | 0.48 V first, 0.42 V costs 23 % more (2,825 against 2,294 fJ), 1.254 against 1.232, rank 0 as expected | no figure (marked window); energies only 2.6 % apart, controller ratio 1.25 | stopped at 18.13 us; in the run before, 0.42 V first, 0.48 V costs 9.5 % more (1,005 against 918 fJ), 1.078 against 1.095, rank 0 as expected | |
+| step_undershoot | at most 60 mV | 18.8 mV | 35.3 mV | 15.0 mV | 858 to 1,287 s |
 | step_recovery | at most 3 us | 0.63 us | 1.35 us | 0 us (never left the 15 mV band) | |
 | release (datasheet) | none | +18.8 mV, back within 15 mV in 0.85 us | +25.8 mV, back in 1.51 us | +7.8 mV, never out of the band | |
-| startup | at most 20 us | 3.74 us | 2.16 us (from the mended post-processing on that run's data) | 4.50 us | 802 to 1,107 s |
-| overhead | at most 12 uW | 11.35 uW, mean vdd 0.4501 V | | | 514 s |
-| level_shifter | 0 lost edges | 0 in 17 counts, replica 5.80 MHz, shifters 0.250 uW | 0, 0.366 MHz, 0.067 uW | 0, 48.5 MHz, 1.53 uW | 33 to 42 s |
+| startup | at most 20 us | 3.74 us | 2.16 us | 4.50 us | 875 to 1,253 s |
+| overhead | at most 12 uW | 11.35 uW, mean vdd 0.4501 V | | | 508 s |
+| level_shifter | 0 lost edges | 0 in 17 counts, replica 5.80 MHz, shifters 0.250 uW | 0, 0.366 MHz, 0.067 uW | 0, 48.5 MHz, 1.53 uW | 30 s |
 
-In every whole run the controller's N_clk was within two of the replica edges counted in the
-waveform (the prescaler divides by two), the group code at the drivers was right in every
-clk16 cycle, and only the slow_cold 0.42 V windows were marked. The planted level-shifter fault was
+In every whole run that reached its end the controller's N_clk was within two of the replica edges
+counted in the waveform (the prescaler divides by two), the group code at the drivers was right in
+every clk16 cycle, and only the slow_cold 0.42 V windows were marked. The planted level-shifter fault was
 caught (faults PASS). The regulation figures come from runs outside CI (below).
 
 ### Regulation, outside CI
