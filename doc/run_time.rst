@@ -71,12 +71,12 @@ fast_hot, by +0.88 % and then, with vdd started near its final value, by -0.71 %
 mV). Runs at fast_hot that each changed one setting from the benches' found the cause: with KLU,
 reltol 1e-4, trtol 1, abstol 1e-11 with vntol 1e-6, reltol 1e-3 and trap all gave 4.9299 to 4.9317
 pC, the reference's tolerances with KLU 4.9311 pC, and the benches' settings without KLU 4.9677 pC,
-close to the reference's 4.9670 pC. So the gap was the linear solver, not a tolerance. The operating point that
-ngspice finds under .ic differs between the two solvers (vdd at 10 ns 0.594 V with KLU, 0.574 V
-without), and vdd settles from there with about 0.44 us a time constant, so the early window held
-that difference. Two 6 us runs with and without KLU agreed within 0.001 % of charge and 0.001 mV of mean vdd
-over 3.95 to 5.95 us. The bench now starts vdd near its final value at each corner and measures from
-2.95 to 4.95 us.
+close to the reference's 4.9670 pC. So the gap was the linear solver, not a tolerance. The operating
+point that ngspice finds under .ic differs between the two solvers (vdd at 10 ns 0.594 V with KLU,
+0.574 V without), and vdd settles from there with about 0.44 us a time constant, so the early window
+held that difference. Two 6 us runs with and without KLU agreed within 0.001 % of charge and 0.001
+mV of mean vdd over 3.95 to 5.95 us. The bench now starts vdd near its final value at each corner
+and measures from 2.95 to 4.95 us.
 
 With trap, on the circuit before an unused inverter was dropped from phase_gen and with the early
 window, the pair gave -0.056, +0.040 and -0.017 % of charge and +0.024, -0.037 and +0.012 mV at typ,
@@ -154,9 +154,9 @@ In the CI run of the commit "Count the decap's stored energy in the regulation b
 after that) CI took 84 minutes (5,022 s) and the spec check 4,954 s, because the whole bench at
 fast_hot and activity 1 stopped at 18.13 us after 3,336 s ("Timestep too small", failure note
 "Solver stalls where a slow, high-gain trip fires the ph1 chain"); had it run to its end as before,
-CI would have taken about 90 to 100 minutes. The other whole runs took 3,288 and 3,494 s at typ, 3,767 and
-3,705 s at slow_cold and 3,885 s at fast_hot, load_step 1,049, 858 and 1,287 s, startup 995, 875
-and 1,253 s, overhead 508 s and level_shift about 30 s.
+CI would have taken about 90 to 100 minutes. The other whole runs took 3,288 and 3,494 s at typ,
+3,767 and 3,705 s at slow_cold and 3,885 s at fast_hot, load_step 1,049, 858 and 1,287 s, startup
+995, 875 and 1,253 s, overhead 508 s and level_shift about 30 s.
 
 The 27 regulation runs with their mismatch samples, run outside CI with ``signoff sim`` one corner
 a clone and the three corners side by side, took 66 minutes of the whole machine (a run 1,538 to
