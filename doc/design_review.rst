@@ -135,7 +135,9 @@ covers it. A cover marked *not built yet* belongs to a part that is still in the
        with one retiming latch a group (8 devices) in phase_gen, and the leaner counter and tile
        (E4). Still not enough for the 27 regulation runs, which CI stops after about a minute.
      - the budget table in "Run time of the transistor benches"; CI's wall time (99 minutes in
-       the run of this change)
+       the run of the commit "Use gear after trap stopped the startup bench at slow_cold, ...", 84
+       minutes in a later run in which the whole bench at fast_hot and activity 1 stopped at
+       18.13 us)
    * - C3
      - A soft start that first searches for the code nearest vdd cannot work under load, because a
        reset at 0.50 V and 200 uA lets vdd fall through 0.40 V in 0.55 us.
