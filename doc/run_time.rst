@@ -98,7 +98,8 @@ Cost of each bench
      - 4.4, 8.0 and 6.8 us at 0.40, 0.45 and 0.50 V
      - 98 s/us at typ (0.40 V), 99 to 109 s/us at slow_cold (0.40, 0.45 and 0.50 V, 14,200
        iterations/us), 125 s/us at fast_hot (0.45 V)
-     - about 320 min
+     - about 320 min by these rates; the 27 runs with mismatch took 66 minutes of the whole
+       machine (below)
    * - load_step
      - 3
      - 8.0 us
@@ -134,10 +135,10 @@ whole bench's slow_cold and fast_hot lengths are estimates from the Gray moves t
 Cost of CI
 ----------
 
-All of it is about 800 CPU-minutes, 100 minutes on eight cores with perfect packing. signoff
-starts the runs in the order of the specification's rows, so the whole bench's six runs, the longest
-of all, would start only after the regulation runs, at about 55 minutes, and CI would end after
-about two hours, past its limit of 120 minutes. CI therefore stops each regulation run after about a
+All of it is about 800 CPU-minutes by the rates above, 100 minutes on eight cores with perfect
+packing. signoff starts the runs in the order of the specification's rows, so the whole bench's six
+runs, the longest of all, would start only after the regulation runs, about an hour in, and CI would
+end after well over two hours, past its limit of 120 minutes. CI therefore stops each regulation run after about a
 minute, and the regulation rows stay in the pending list with this cost. The other runs go to their
 end.
 

@@ -108,7 +108,7 @@ caught (faults PASS). The regulation figures come from runs outside CI (below).
 
 ### Regulation, outside CI
 
-CI stops the regulation runs after about a minute, because with them CI would take about two hours
+CI stops the regulation runs after about a minute, because with them CI would take well over two hours
 ("Run time of the transistor benches"), so their rows stay in `signoff/pending`. These runs went to
 their end with `signoff sim build/uncapped.toml regulation --corner C --samples 0 --at vset=V` (what
 `make typical` runs at typ and 0.45 V), one run a line. The rows marked trap ran before the benches
