@@ -176,7 +176,11 @@ startup bench at slow_cold, ..." and in the project's CI of the landing after it
 the circuit is the same; the bench frame gained ``.param c_tile = 1n`` for the decap, which gives
 the same capacitance, yet the other whole runs of the two CI runs differ by up to 0.0011 mV in
 their window errors and 0.08 % in one energy ratio (slow_cold identical), so the runs are not bit
-for bit the same, and the stop lies on one trajectory and not on the circuit at a fixed point. The
+for bit the same, and the stop lies on one trajectory and not on the circuit at a fixed point.
+The waveform that the bench wrote up to the stop shows where: clk16_in rose at 18.12518 us, tile_clk
+rose 1.1 ns later, the controller's group code moved 1.3 ns after the edge (groups 1 and 2 off,
+the latches closed), and the run stopped 2.1 ns after the edge, where ph1 starts, as the earlier
+stops did. The
 step limit therefore makes the stops rarer but does not remove them. Copies of the stopped run's
 folder were started again as they were, with the decap written as 1n, with a 0.2 ns limit and
 with reltol 1e-3 (outside the repository); what they gave is in the closing note of that session
