@@ -172,15 +172,14 @@ efficiency, ..." (``bash .ci/run`` on a fresh clone, gear, 0.25 ns limit, xtrtol
 bench at fast_hot and activity 1 stopped at 18.1273 us, inside its second window, with "Timestep too
 small" (3.125e-22 s, cause unrecorded), after 87,604 accepted points. The same run had gone to its
 end (22.5 us, 4,833 s) in the CI run of the commit "Use gear after trap stopped the startup bench at
-slow_cold, ..." and in the project's CI of the landing after it. Between the two the circuit is the
-same; the bench frame gained ``.param c_tile = 1n`` for the decap, which gives the same capacitance,
-yet the other whole runs of the two CI runs differ by up to 0.0011 mV in their window errors and
-0.08 % in one energy ratio (slow_cold identical), so the runs are not bit for bit the same, and the
-stop lies on one trajectory and not on the circuit at a fixed point. The waveform that the bench
-wrote up to the stop shows where: clk16_in rose at 18.12518 us, tile_clk rose 1.1 ns later, the
-controller's group code moved 1.3 ns after the edge (groups 1 and 2 off, inside the dead time, while
-the group latches are open), and the run stopped 2.1 ns after the edge, where ph1 starts, as the
-earlier stops did. The step limit therefore makes the stops rarer but does not remove them. Copies
-of the stopped run's folder were started again as they were, with the decap written as 1n, with a
-0.2 ns limit and with reltol 1e-3 (outside the repository); what they gave is in the closing note of
-that session until it is written here.
+slow_cold, ...". Between the two the circuit is the same; the bench frame gained ``.param c_tile =
+1n`` for the decap, which gives the same capacitance, yet the other whole runs of the two CI runs
+differ by up to 0.0011 mV in their window errors and 0.08 % in one energy ratio (slow_cold
+identical), so the runs are not bit for bit the same, and the stop lies on one trajectory and not on
+the circuit at a fixed point. The waveform that the bench wrote up to the stop shows where: clk16_in
+rose at 18.12518 us, tile_clk rose 1.1 ns later, the controller's group code moved 1.3 ns after the
+edge (groups 1 and 2 off, inside the dead time, while the group latches are open), and the run
+stopped 2.1 ns after the edge, where ph1 starts, as the earlier stops did. The step limit therefore
+makes the stops rarer but does not remove them. Copies of the stopped run's folder were started
+again as they were, with the decap written as 1n, with a 0.2 ns limit and with reltol 1e-3 (outside
+the repository); what they gave is in the closing note of that session until it is written here.
