@@ -87,7 +87,7 @@ startup bench at slow_cold, ...", the same circuit), where the same run went to 
 The stop is in the failure note "Solver stalls where a slow, high-gain trip fires the ph1 chain" and
 in `signoff/pending`, where the rows it hit are listed. Every other run went to its end, except the
 regulation runs, which CI stops after about a minute. The commits after this one change only the
-pending list's reasons and documents.
+pending list's reasons, comments in the configuration and documents.
 
 | Row | Limit | typ | slow_cold | fast_hot | Run time of a run |
 |---|---|---|---|---|---|
