@@ -180,6 +180,10 @@ the circuit at a fixed point. The waveform that the bench wrote up to the stop s
 rose at 18.12518 us, tile_clk rose 1.1 ns later, the controller's group code moved 1.3 ns after the
 edge (groups 1 and 2 off, inside the dead time, while the group latches are open), and the run
 stopped 2.1 ns after the edge, where ph1 starts, as the earlier stops did. The step limit therefore
-makes the stops rarer but does not remove them. Copies of the stopped run's folder were started
-again as they were, with the decap written as 1n, with a 0.2 ns limit and with reltol 1e-3 (outside
-the repository); what they gave is in the closing note of that session until it is written here.
+makes the stops rarer but does not remove them. Copies of the stopped run's folder, run again
+outside the repository: as it was, it stopped at the same 18.1273 us (3,134 s), so a deck stops
+where it stops every time; with the decap written as the literal 1n, as before, it ran to its end
+(3,896 s) with the earlier CI run's figures to the last digit (-0.5597 mV, rank 0 as expected), so
+the two ways of writing 1 nF most likely differ in the last bit, and that was enough to move the
+trajectory onto the stop. Copies with a 0.2 ns limit and with reltol 1e-3 were still running,
+without a stop so far, when the session ended; how far they had got is not known.
