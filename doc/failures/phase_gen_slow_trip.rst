@@ -185,5 +185,7 @@ outside the repository: as it was, it stopped at the same 18.1273 us (3,134 s), 
 where it stops every time; with the decap written as the literal 1n, as before, it ran to its end
 (3,896 s) with the earlier CI run's figures to the last digit (-0.5597 mV, rank 0 as expected), so
 the two ways of writing 1 nF most likely differ in the last bit, and that was enough to move the
-trajectory onto the stop. Copies with a 0.2 ns limit and with reltol 1e-3 were still running,
-without a stop so far, when the session ended; how far they had got is not known.
+trajectory onto the stop. With a 0.2 ns limit it ran to its end as well (4,171 s, 604,818 iterations
+against 566,182 for the earlier 0.25 ns run, -0.95 mV, rank 0 as expected), one run and no proof
+that 0.2 ns is safe. A copy with reltol 1e-3 was stopped unfinished when the session ended, without
+a stop of its own until then.
