@@ -138,9 +138,9 @@ Cost of CI
 All of it is about 800 CPU-minutes by the rates above, 100 minutes on eight cores with perfect
 packing. signoff starts the runs in the order of the specification's rows, so the whole bench's six
 runs, the longest of all, would start only after the regulation runs, about an hour in, and CI would
-end after well over two hours, past its limit of 120 minutes. CI therefore stops each regulation run after about a
-minute, and the regulation rows stay in the pending list with this cost. The other runs go to their
-end.
+end after well over two hours, past its limit of 120 minutes. CI therefore stops each regulation run
+after about a minute, and the regulation rows stay in the pending list with this cost. The other
+runs go to their end.
 
 In the CI run of the commit "Use gear after trap stopped the startup bench at slow_cold, ..."
 (``bash .ci/run`` on a fresh clone, gear, with two other runs on the machine for part of the time)

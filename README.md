@@ -103,8 +103,8 @@ pending list's reasons, comments in the configuration and documents.
 
 In every whole run that reached its end the controller's N_clk was within two of the replica edges
 counted in the waveform (the prescaler divides by two), the group code at the drivers was right in
-every clk16 cycle, and only the slow_cold 0.42 V windows were marked. The planted level-shifter fault was
-caught (faults PASS). The regulation figures come from runs outside CI (below).
+every clk16 cycle, and only the slow_cold 0.42 V windows were marked. The planted level-shifter
+fault was caught (faults PASS). The regulation figures come from runs outside CI (below).
 
 ### Regulation, outside CI
 
@@ -174,9 +174,9 @@ runs gave 61.71, 63.89 and 60.43 % at typ and 64.58, 62.74 and 64.10 % at slow_c
 ended the 1 us span at different phases of the limit cycle, and at slow_cold it was still climbing
 back from the ramp, by 6 to 12 mV over the span, so the decap took or gave up to 5 uW. The nominal
 runs, cut the same way, gave 60.54 % at typ, 67.42 % at slow_cold and 51.53 % at fast_hot. At
-fast_hot the array drew 100.2 uW of the 129.4 uW (nominal), and everything else on vin and vref 29.2 uW,
-against 89.7 of 109.0 uW at typ. Sample 3 sits above the setpoint at every corner, as a comparator
-offset of the same sample would.
+fast_hot the array drew 100.2 uW of the 129.4 uW (nominal), and everything else on vin and vref 29.2
+uW, against 89.7 of 109.0 uW at typ. Sample 3 sits above the setpoint at every corner, as a
+comparator offset of the same sample would.
 
 ### Blocks, outside CI
 
