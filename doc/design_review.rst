@@ -6,7 +6,7 @@ cases through it by hand and with small cycle-level iterations, and a second rea
 three cases. A review of the plan's changes after the first cut added four more (C1 to C4). A
 review of the landed first cut, which also ran short block simulations, added D1 to D3 and two
 cases run on the whole top (H1, H2), and a review of the plan's changes after it added E1 to E7.
-The table keeps each failing case, how bad it was, what we changed and the test or run that now
+F1 is the review of a proposed change of the settle rule, which was not taken. The table keeps each failing case, how bad it was, what we changed and the test or run that now
 covers it. A cover marked *not built yet* belongs to a part that is still in the pending list.
 
 .. list-table::
@@ -246,3 +246,16 @@ covers it. A cover marked *not built yet* belongs to a part that is still in the
      - the search can follow a wrong comparison
      - The search keeps its own best window and compares each trial with it.
      - not built yet (controller bench cases of the search, the model's search row)
+   * - F1
+     - Proposed: a window opened at the settle time-out is marked only where the comparator has not
+       reversed four times, so that the slow_cold tile's forced cycle (coarse steps in every
+       replica cycle) no longer marks the 0.42 V windows. At slow_cold, 30 uA and a trial from
+       0.41 to 0.45 V the loop can sit in a self-sustained cycle of 14 up and 14 down decisions
+       with coarse steps, whose time-out windows are off by up to 6.3 % in E_tot per N_clk and
+       would then rank unmarked.
+     - a wrong rank inside the 5 % band; the settling budget is 0.5 %
+     - Not taken. The present rule stays, so the slow_cold whole bench keeps its marked windows
+       (failure note "The whole bench's 0.42 V windows were marked at slow_cold"). A loop law
+       without either cycle is still to be found.
+     - not built yet (the review's cycle-level iteration was run outside the repository; the
+       controller bench case of a setpoint move at slow_cold)
