@@ -1,13 +1,14 @@
 Design review
 =============
 
-The plan was reviewed before any circuit work by reviewers who had no part in it. They worked concrete
-cases through it by hand and with small cycle-level iterations, and a second reading of the plan added
-three cases. A review of the plan's changes after the first cut added four more (C1 to C4). A
-review of the landed first cut, which also ran short block simulations, added D1 to D3 and two
-cases run on the whole top (H1, H2), and a review of the plan's changes after it added E1 to E7.
-F1 is the review of a proposed change of the settle rule, which was not taken. The table keeps each failing case, how bad it was, what we changed and the test or run that now
-covers it. A cover marked *not built yet* belongs to a part that is still in the pending list.
+The plan was reviewed before any circuit work by reviewers who had no part in it. They worked
+concrete cases through it by hand and with small cycle-level iterations, and a second reading of the
+plan added three cases. A review of the plan's changes after the first cut added four more (C1 to
+C4). A review of the landed first cut, which also ran short block simulations, added D1 to D3 and
+two cases run on the whole top (H1, H2), and a review of the plan's changes after it added E1 to E7.
+F1 is the review of a proposed change of the settle rule, which was not taken. The table keeps each
+failing case, how bad it was, what we changed and the test or run that now covers it. A cover marked
+*not built yet* belongs to a part that is still in the pending list.
 
 .. list-table::
    :header-rows: 1
