@@ -56,6 +56,150 @@ rather than vin. The phase generator and its clock buffer take 16.2 uW at fast_h
 typ, more than the square of vin (1.21 times) explains, and with the drivers they are 12.6 uW over
 the 9.6 uW that the plan gave them. The comparator and ladder take 5.3 uW against 2.7.
 
-**Fix.** Not made yet. The phase generator is the place to look first: its gates, the six enable
-latches and the group gating at 1.32 V and 85 C. About 4.3 uW less input power would bring the
-worst sample to 52 %. The row stays in ``signoff/pending``.
+**Where the phase generator's power goes.** A development copy of ``benches/power_stage.sp``
+(phase_gen, the six group drivers and the array, 13 units at 150 uA, 20 fF for the comparator's
+clock input) had the vin pins of phase_gen's devices split into eight groups through 0 V sources.
+It ran 1.25 us with the kit's corner models and the benches' integration settings, and the power
+is the mean over the last 16 clk16 cycles (schematic). vdd was left where 13 units hold 150 uA
+(0.46, 0.52 and 0.59 V at slow_cold, typ and fast_hot), which moves only the drivers and the array.
+With 13 units always on, the group gates draw more here than in the regulation bench, which needs
+fewer units at fast_hot, so the sum (19.1 uW) is above the 14.95 uW of the regulation copy.
+
+.. list-table:: phase_gen power from vin in the power-stage copy, uW, schematic
+   :header-rows: 1
+
+   * - Devices
+     - slow_cold
+     - typ
+     - fast_hot
+     - fast_hot, fixed
+   * - clock inverter into both rppd delays (xia)
+     - 1.99
+     - 2.45
+     - 3.04
+     - 3.06
+   * - dead-time trip (xmdp, xmdn)
+     - 0.21
+     - 0.38
+     - 1.10
+     - 1.10
+   * - ph1n, ph2 and ph2n gates
+     - 1.21
+     - 1.54
+     - 2.19
+     - 2.17
+   * - latch opening gates (xopen, xopenb)
+     - 0.75
+     - 1.05
+     - 1.54
+     - 1.56
+   * - six enable latches
+     - 0.00
+     - 0.00
+     - 0.01
+     - 0.01
+   * - twelve group gates and their lines
+     - 3.67
+     - 4.95
+     - 6.86
+     - 6.87
+   * - comparator-clock trip (xmt)
+     - 0.11
+     - 0.74
+     - 3.57
+     - 0.67
+   * - clk_cmp inverter (xmcp, xmcn)
+     - 0.36
+     - 0.50
+     - 0.84
+     - 0.92
+   * - phase_gen
+     - 8.28
+     - 11.60
+     - 19.14
+     - 16.36
+
+The comparator-clock trip was the one item far above its share. The timer is a 417 kOhm rppd into
+its own end capacitance, so the trip inverter watches a ramp of about 18 ns a time constant and
+spends some 20 ns of every cycle in the band where both of its devices conduct. At 1.32 V and 85 C
+the short inverter (0.5/0.13 and 0.3/0.13 um) drew 3.6 uW there, against 0.1 uW at slow_cold, where
+the band between the two thresholds is narrow. The dead-time trip sees a 2 ns ramp and draws 1.1
+uW. The rest follows the switched capacitance: the group lines, the enable latches' opening
+signals and the ends of the two resistors, each of which the inverter xia charges fully every
+cycle (about 109 fF at fast_hot).
+
+**Fix.** Each half of the timer's trip is now two minimum-width devices of L = 0.5 um in series
+(PMOS 0.3 um, NMOS 0.15 um), which cuts its draw at fast_hot from 3.57 to 0.67 uW, and the timer
+resistor is 780 um (407 kOhm) instead of 800 um. Longer devices move the trip down at slow_cold,
+because the NMOS threshold falls with channel length. The same copy gave 11.21 uW in all at typ
+(0.39 uW less) and 8.30 uW at slow_cold (no change). The output of the new trip falls over 4.2,
+4.0 and 4.8 ns (90 to 10 %) at slow_cold, typ and fast_hot, where the short inverter took 3.4, 2.9
+and 3.8 ns, so this is the lower gain of the two on the same ramp and not the slow, high-gain trip
+of the failure note "Solver stalls where a slow, high-gain trip fires the ph1 chain". phase_gen has
+123 PSP devices instead of 121.
+
+Two other trips were tried in the same copy and dropped. Three minimum-length devices in series each
+half (PMOS 0.3 or 0.15 um, NMOS 0.15 to 0.5 um) cut the crowbar about as much, but at slow_cold the
+timer had to reach up to 0.65 V (0.60 V before) and clk_cmp came 19.0 to 20.7 ns after clk16 fell,
+against 11.8 to 12.8 ns at fast_hot. A resistor short enough for 18 ns at slow_cold would by
+estimate have put clk_cmp near 13 ns at typ. Two minimum-length devices in series in the dead-time
+trip halved its draw, but its slower output added 0.3 uW in the gates after it and stretched the
+dead time at slow_cold to 4.9 ns, which leaves ph1 26.3 ns wide.
+
+The timing on the same copy, read at half of Vin on the lines of the 8-unit group (before the fix,
+then after it):
+
+.. list-table:: phase timing in the power-stage copy, ns, schematic
+   :header-rows: 1
+
+   * - Corner
+     - dead time before ph1
+     - dead time before ph2
+     - ph1 width
+     - ph2 width
+     - clk_cmp after clk16 falls
+   * - slow_cold
+     - 3.56, 3.57
+     - 3.78, 3.75 to 3.79
+     - 27.61, 27.59
+     - 27.55, 27.54
+     - 17.48, 17.25
+   * - typ
+     - 2.58, 2.58
+     - 2.69, 2.72
+     - 28.60, 28.60
+     - 28.56, 28.57
+     - 14.61, 13.78
+   * - fast_hot
+     - 2.12, 2.13
+     - 2.20, 2.20
+     - 29.07, 29.11
+     - 29.03, 29.05
+     - 12.97, 11.73
+
+At typ clk_cmp now rises 11.1 ns into the 28.6 ns of ph2, 0.8 ns earlier than before. In mid-ph2 vdd
+moves by at most 0.15 mV a nanosecond at 150 uA (the load on the decap alone), so the earlier sample
+moves the regulated level by a fraction of a millivolt. ``signoff sim signoff/wurmep.toml
+driver_timing`` (what ``make driver`` runs, here one corner at a time, schematic, gear) gave at
+slow_cold no ph2 of the swept group shorter than the always-enabled group's by more than 0.0003 ns,
+ph1 at most 0.121 ns short and enable edges up to 3.55 ns after clk16 taken in their own cycle
+(42,233 points, 127,897 iterations, 254 s). At fast_hot it gave 1.2e-5 ns, 0.020 ns and 2.05 ns
+(43,189 points, 133,651 iterations, 550 s).
+
+**Result.** ``signoff sim build/uncapped.toml regulation --corner fast_hot --samples 0 --at
+vset=0.45`` (after ``make build/uncapped.toml``, nominal, schematic, 1,344 s with five to six other
+runs on the machine) gave 52.59 % at 150 uA, with 126.7 uW in, 66.6 uW out (the decap's term
+included), a mean error of -0.77 mV at the worst plateau, 9.05 mV of ripple and a 5.03 mV limit
+cycle. That is 2.7 uW less input power than the 129.4 uW of the cut copy above, close to the 2.9 uW
+that the power-stage copy showed. The nominal run now meets 52 %, but the worst mismatch sample
+(50.27 %) needs about 4.4 uW, so by estimate it would reach only about 51.3 %, and the row stays in
+``signoff/pending`` until the three samples are run again.
+
+**What is still open.** The next item is the comparator. A copy of the power-stage bench with the
+comparator in place of the 20 fF (vset 0.45 V from a source, vdd near 0.59 V, so it decided the same
+way in every cycle) had its vin pins split the same way at fast_hot. The branch behind the tail
+switch drew 3.20 uW, the clock chain 0.35, the track gate 0.31, the output inverters 0.19 and the
+set-reset latch 0.01 uW. The branch's draw is most likely the inverted channels of the 16 um^2 input
+pair, which are charged from vin at every decision and dumped at reset, so it scales with the pair's
+area. Half the area would save about 1.6 uW at fast_hot but raise the offset by about 1.4 times,
+which only the mismatch samples can judge.
