@@ -179,27 +179,35 @@ then after it):
 
 At typ clk_cmp now rises 11.1 ns into the 28.6 ns of ph2, 0.8 ns earlier than before. In mid-ph2 vdd
 moves by at most 0.15 mV a nanosecond at 150 uA (the load on the decap alone), so the earlier sample
-moves the regulated level by a fraction of a millivolt. ``signoff sim signoff/wurmep.toml
-driver_timing`` (what ``make driver`` runs, here one corner at a time, schematic, gear) gave at
-slow_cold no ph2 of the swept group shorter than the always-enabled group's by more than 0.0003 ns,
-ph1 at most 0.121 ns short and enable edges up to 3.55 ns after clk16 taken in their own cycle
-(42,233 points, 127,897 iterations, 254 s). At fast_hot it gave 1.2e-5 ns, 0.020 ns and 2.05 ns
-(43,189 points, 133,651 iterations, 550 s).
+moves the regulated level by a fraction of a millivolt.
+
+``signoff sim signoff/wurmep.toml driver_timing`` (what ``make driver`` runs, here one corner at a
+time, schematic, gear) gave at slow_cold no ph2 of the swept group shorter than the always-enabled
+group's by more than 0.0003 ns, ph1 at most 0.121 ns short and enable edges up to 3.55 ns after
+clk16 taken in their own cycle (42,233 points, 127,897 iterations, 254 s). At fast_hot it gave
+1.2e-5 ns, 0.020 ns and 2.05 ns (43,189 points, 133,651 iterations, 550 s). ``make accuracy
+CORNERS=fast_hot`` passed, with the array's charge per cycle 0.104 % below the reference (4.91994
+against 4.92508 pC) and mean vdd 0.009 mV below it (reference 58,253 points, 233,224 iterations,
+1,435 s; benches' settings 23,764 points, 77,327 iterations, 435 s).
 
 **Result.** ``signoff sim build/uncapped.toml regulation --corner fast_hot --samples 0 --at
-vset=0.45`` (after ``make build/uncapped.toml``, nominal, schematic, 1,344 s with five to six other
-runs on the machine) gave 52.59 % at 150 uA, with 126.7 uW in, 66.6 uW out (the decap's term
-included), a mean error of -0.77 mV at the worst plateau, 9.05 mV of ripple and a 5.03 mV limit
-cycle. That is 2.7 uW less input power than the 129.4 uW of the cut copy above, close to the 2.9 uW
-that the power-stage copy showed. The nominal run now meets 52 %, but the worst mismatch sample
-(50.27 %) needs about 4.4 uW, so by estimate it would reach only about 51.3 %, and the row stays in
-``signoff/pending`` until the three samples are run again.
+vset=0.45`` (after ``make build/uncapped.toml``, nominal, schematic, 1,344 s on a shared machine
+with a load average of about five) gave 52.59 % at 150 uA, with 126.7 uW in, 66.6 uW out (the
+decap's term included), vdd_error_mv -0.77 mV (the 150 uA plateau), ripple_mv 9.05 and
+limit_cycle_mv 5.03. That is 2.7 uW less input power than the 129.4 uW of the cut copy above, close
+to the 2.9 uW that the power-stage copy showed. The nominal run now meets 52 %, but the worst
+mismatch sample (50.27 %) needs about 4.4 uW, so by estimate it would reach only about 51.3 %, and
+the row stays in ``signoff/pending`` until the three samples are run again. The same command at typ
+(``--corner typ``, 1,500 s) gave 60.56 % (60.54 % before; the 0.4 uW saved there is 0.2 points, less
+than the spread that the short span leaves), vdd_error_mv -2.41 mV (the 200 uA plateau), ripple_mv
+7.16 and limit_cycle_mv 3.40.
 
 **What is still open.** The next item is the comparator. A copy of the power-stage bench with the
 comparator in place of the 20 fF (vset 0.45 V from a source, vdd near 0.59 V, so it decided the same
-way in every cycle) had its vin pins split the same way at fast_hot. The branch behind the tail
-switch drew 3.20 uW, the clock chain 0.35, the track gate 0.31, the output inverters 0.19 and the
-set-reset latch 0.01 uW. The branch's draw is most likely the inverted channels of the 16 um^2 input
-pair, which are charged from vin at every decision and dumped at reset, so it scales with the pair's
-area. Half the area would save about 1.6 uW at fast_hot but raise the offset by about 1.4 times,
-which only the mismatch samples can judge.
+way in every cycle) had its vin pins split the same way at fast_hot, with the n-wells of the input
+pair and the latch left on vin. The branch behind the tail switch drew 3.20 uW, the clock chain
+0.35, the track gate 0.31, the output inverters 0.18 and the set-reset latch 0.01 uW. The branch's
+draw is most likely the inverted channels of the 16 um^2 input pair, which are charged from vin at
+every decision and dumped at reset. With the pair at half the area (W = 4 um) the same copy drew
+1.93 uW there, 1.27 uW less, but the offset would rise by about 1.4 times, which only the mismatch
+samples can judge. That change was not made.
