@@ -137,8 +137,9 @@ xmr timer clk16 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.
 
 * The timer ramps for about 20 ns through the band where both halves of its trip conduct. A
 * short inverter there drew 3.6 uW at fast_hot, nearly all of it crowbar, so each half is two
-* minimum-width devices of L = 0.5 um in series (0.7 uW). The output still falls over 4 to 5 ns of the ramp, more slowly than
-* the short inverter's, so this is not the high-gain trip of the stall note.
+* minimum-width devices of L = 0.5 um in series (0.7 uW). The output still falls over 4 to 5 ns
+* of the ramp, more slowly than the short inverter's, so this is not the high-gain trip of the
+* stall note.
 xmtp1 timerp timer vin vin sg13_lv_pmos w=0.3u l=0.5u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u  ; 2x the NMOS, trip near mid-rail
 xmtp2 timern timer timerp vin sg13_lv_pmos w=0.3u l=0.5u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
 xmtn2 timern timer timernn vss sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u
