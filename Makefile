@@ -5,7 +5,7 @@ BUILD := build
 RTL := rtl/wurmep_ctrl_cosim.sv rtl/wurmep_ctrl.sv
 CONFIG := signoff/wurmep.toml
 
-.PHONY: all rtl test check signoff typical whole figures driver counter speed accuracy clean
+.PHONY: all rtl test check signoff typical whole figures driver counter crossed speed accuracy clean
 
 all: rtl
 
@@ -55,6 +55,30 @@ driver:
 
 counter:
 	signoff sim $(CONFIG) counter --corner typ,slow_cold,fast_hot
+
+# Each block's shortest bench once at the crossed corners of sweeps/crossed.toml, one run at a
+# time, each in its own folder under build/signoff/crossed. The level_shift and counter benches
+# pick their run length by Vin alone, so each corner gives them the replica's period at 0.40 V
+# and at 0.45 V (CORNER:PERIOD_040:PERIOD_045), from level_shift at that corner. A run that
+# fails or misses is reported and the rest still run.
+CROSSED := sweeps/crossed.toml
+CROSSED_CORNERS := ss_cold_high:2.73u:633n ss_hot_low:300n:101n ff_cold_high:68n:27.2n \
+  ff_hot_low:22n:11.7n ss_cold_low_rc_fast:2.9u:679n ff_hot_high_rc_slow:20.6n:11.0n \
+  sf_cold_high:560n:141n
+
+crossed: rtl
+	@status=0; \
+	for entry in $(CROSSED_CORNERS); do \
+	  corner=$${entry%%:*}; periods=$${entry#*:}; slow=$${periods%%:*}; fast=$${periods#*:}; \
+	  run() { bench=$$1; shift; signoff sim $(CROSSED) $$bench --corner $$corner --samples 0 -j 1 \
+	    --out $(BUILD)/signoff/crossed/$$bench.$$corner "$$@" || status=1; }; \
+	  run level_shift --at vtile=0.40 --at ring_period=$$slow; \
+	  run counter --at ring_period=$$fast; \
+	  run driver_timing; \
+	  run power_stage; \
+	  run overhead --at vset=0.45; \
+	done; \
+	exit $$status
 
 # Cost of a 1 us slice of the whole bench with the first cut's and the current integration
 # settings, and the power stage's figures against tight settings. CORNERS=typ runs one corner.

@@ -1,7 +1,9 @@
 wurmep power stage alone: fixed enables, constant load
 
-* Development bench for tools/slice.py, which supplies the corner, the integration settings
-* and the run commands. Not a sign-off row.
+* Development bench for tools/slice_runs.py, which supplies the corner, its own integration
+* settings and the run commands, and for the crossed corners (sweeps/crossed.toml). Not a
+* sign-off row. The options are the bench frame's, for signoff sim; slice_runs.py drops them.
+.options method=gear reltol=2e-3 abstol=1e-10 vntol=1e-5 rshunt=1e12 klu
 
 .param units = 13
 .param load = 150u
