@@ -182,18 +182,18 @@ comparator offset of the same sample would.
 
 | Bench | Figure | Corner | Run |
 |---|---|---|---|
-| driver_timing | no ph2 of the swept group shorter than the always-enabled group's by more than 0.002 ns; ph1 up to 0.51 ns short where the enable edge met the latch's closing; an edge up to 3.55 ns after clk16 is taken in its own cycle | slow_cold | `make driver` (signoff sim of `driver_timing`), 39,856 points, 118,386 iterations, 454 s |
-| driver_timing | ph2 at most 4e-6 ns short, ph1 at most 0.014 ns; edges up to 2.15 ns after clk16 taken in their own cycle | fast_hot | the same, 40,360 points, 115,492 iterations, 386 s |
+| driver_timing | no ph2 of the swept group shorter than the always-enabled group's by more than 0.0003 ns; ph1 up to 0.121 ns short where the enable edge met the latch's closing; an edge up to 3.55 ns after clk16 is taken in its own cycle | slow_cold | `signoff sim signoff/wurmep.toml driver_timing --corner slow_cold` (what `make driver` runs), 42,233 points, 127,897 iterations, 254 s |
+| driver_timing | ph2 at most 1.2e-5 ns short, ph1 at most 0.020 ns; edges up to 2.05 ns after clk16 taken in their own cycle | fast_hot | the same with `--corner fast_hot`, 43,189 points, 133,651 iterations, 550 s |
 | counter | 0 illegal steps from every start state, 16 counts or more; 213 nA at 17.7 MHz | typ | `make counter` (signoff sim of `counter`), 136 s |
 | counter | 0 illegal steps; 20.3 nA at 1.74 MHz | slow_cold | the same, 156 s |
 | counter | 0 illegal steps; 1.19 uA at 94.0 MHz | fast_hot | the same, 140 s |
 | counter | 0 illegal steps at 0.50 V and 148.5 MHz (1.1 times the replica there) | fast_hot | a copy of the counter bench outside the repository |
 | tile load | 25.6 to 173.8 uA of vdd load; 0.48 V cheaper per replica cycle at activity 0 by 33, 14.9 and 14.6 %; at activity 1, 0.48 V cheaper at typ and slow_cold and 0.42 V cheaper by 8.9 % at fast_hot | all three | `python3 sweeps/tile_load.py --timing` ("Tile load") |
+| every block | each block's shortest bench (level_shift, counter, driver_timing, power_stage, overhead) met its target at seven crossed corners; no-load power 7.3 to 24.6 uW (the specification's 12 uW applies at typ alone; fast_hot itself drew 23.65 uW in a copy of the overhead deck outside the repository) | crossings of process, Vin, temperature and passives | `make crossed` ("Crossed corners") |
 
-The driver timing runs used trap and still had the ungated ph1 inverter that was dropped later (it
-drove nothing). The kit's Liberty gives sg13g2_dfrbpq_1 a clock-to-Q of 0.24 to 0.49 ns at its slow
+The driver timing runs are on the circuit of this commit, with gear. The kit's Liberty gives sg13g2_dfrbpq_1 a clock-to-Q of 0.24 to 0.49 ns at its slow
 corner (1.08 V, 125 C, 1 to 39 fF, clock slew 0.02 to 0.17 ns) and 0.11 to 0.23 ns at its fast
-corner, so the controller's group code reaches the latches with at least 1.9 ns of margin at
+corner, so the controller's group code reaches the latches with at least 1.8 ns of margin at
 fast_hot and 3.0 ns at slow_cold, before the clock tree.
 
 The regulation loop's law was fixed on the cycle-level iteration of the charge balance
@@ -217,6 +217,7 @@ SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is
 | `make test` | the pytest suite alone |
 | `make figures` | every transistor bench at the typical corner |
 | `make driver`, `make counter` | the group enable retiming at slow_cold and fast_hot, and the replica counter from every state at every corner; no row names these benches, so CI does not run them |
+| `make crossed` | each block's shortest bench once at the crossed corners of `sweeps/crossed.toml`, outside CI ("Crossed corners"), about three hours of one core run by run |
 | `make speed`, `make accuracy` | the cost of a 1 us slice of the whole bench with the first cut's and the current integration settings, and the power stage against a tight reference (`CORNERS=typ` for one corner) |
 | `python3 sweeps/tile_load.py --timing` | the tile pipeline's load, replica frequency and timing at every corner ("Tile load") |
 
