@@ -189,3 +189,14 @@ trajectory onto the stop. With a 0.2 ns limit it ran to its end as well (4,171 s
 against 566,182 for the earlier 0.25 ns run, -0.95 mV, rank 0 as expected), one run and no proof
 that 0.2 ns is safe. A copy with reltol 1e-3 was stopped unfinished when the session ended, without
 a stop of its own until then.
+The power stage alone stopped the same way once more at a crossed corner (ss, 1.32 V, 0 C, res wcs,
+cap bcs), on the phase generator with the comparator-clock trip of two long devices in series each
+half: ``signoff sim sweeps/crossed.toml power_stage --corner ss_cold_high``, "Timestep too small"
+at 1.8155 us, 2.9 ns after a rising edge of clk16, where ph1 starts, with an OSDI warning on the
+dead-time resistor just before. The same bench had run to its end there on the phase generator
+before that change. Copies of the stopped run's deck outside the repository ran to their end with
+a 0.2 ns limit (433 s) and with the timer resistor 781 um instead of 780 um (395 s), with charge per
+cycle 4.8777 and 4.8769 pC and mean vdd 0.58134 and 0.58136 V, against 4.877 pC and 0.5814 V on the
+earlier phase generator. A change of 0.13 % in one resistor moved the run off the stop, so we read
+this stop as another trajectory that meets the simulator's failed retry, not as a fault of the new
+trip.
