@@ -196,8 +196,16 @@ with a load average of about five) gave 52.59 % at 150 uA, with 126.7 uW in, 66.
 decap's term included), vdd_error_mv -0.77 mV (the 150 uA plateau), ripple_mv 9.05 and
 limit_cycle_mv 5.03. That is 2.7 uW less input power than the 129.4 uW of the cut copy above, close
 to the 2.9 uW that the power-stage copy showed. The nominal run now meets 52 %, but the worst
-mismatch sample (50.27 %) needs about 4.4 uW, so by estimate it would reach only about 51.3 %, and
-the row stays in ``signoff/pending`` until the three samples are run again. The same command at typ
+mismatch sample (50.27 %) needed about 4.4 uW. The same command with ``--samples 3`` (1,616 to
+1,656 s a run, three side by side) gave 52.67, 50.40 and 52.52 % in samples 1, 2 and 3, so the row
+still misses in sample 2 and stays in ``signoff/pending``. Sample 2 regulated 5.6 mV low (0.4444 V,
+which costs about 0.7 points at a fixed load current), and vdd fell by 2.0 mV over the 1 us span,
+so the decap's term took 0.9 uW off the output (51.09 % without it). Samples 1 and 3 sat 9.1 and
+9.3 mV high. The samples' mean errors differ from those of the earlier runs (+1.58, +1.42 and
++5.90 mV at 0.45 V), so with two more devices in the circuit the samples most likely drew other
+mismatch; this was not traced. A span of 1 us holds only a few turns of the limit cycle (about 5 mV
+peak to peak), so where each end of the span falls in it moves the figure by up to about a point
+either way, and a longer span is worth having before the row is judged. The same command at typ
 (``--corner typ``, 1,500 s) gave 60.56 % (60.54 % before; the 0.4 uW saved there is 0.2 points, less
 than the spread that the short span leaves), vdd_error_mv -2.41 mV (the 200 uA plateau), ripple_mv
 7.16 and limit_cycle_mv 3.40.
