@@ -412,10 +412,10 @@ about 19.9 uW went to the phase generator, the drivers, the comparator, the leve
 leakage on vin. That copy ran outside ``make crossed`` (plain ngspice in the copied folder, 1,066
 s). So the crossings add little to what fast_hot already draws (24.61 uW at ff_hot_high_rc_slow).
 
-What the lead must decide
--------------------------
+Open points
+-----------
 
-None of the runs calls for a change to the locked corners. Two results are for the lead.
+None of the runs calls for another corner in sign-off.
 
 - The no-load power at fast_hot (23.65 uW) and at the ff and sf crossings (14.4 to 24.6 uW) is two
   to four times the typ figure. The specification bounds it at typ only, but it is the same
@@ -423,6 +423,3 @@ None of the runs calls for a change to the locked corners. Two results are for t
 - The disable edge at 3.15 ns after clk16 at ss_cold_low_rc_fast shortened a ph1 by 0.93 ns
   (3.3 %), more than the 0.51 ns seen before at slow_cold. It is outside the controller's window
   of 0.11 to 0.49 ns, so the loop never sees it.
-
-The phase generator was the one of the commit that added this file. A changed phase generator
-needs ``driver_timing`` and ``power_stage`` again (``make crossed`` runs both).

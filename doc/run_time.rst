@@ -2,9 +2,9 @@ Run time of the transistor benches
 ==================================
 
 Every bench of the whole top simulates the 32 units, the six group drivers, the phase generator, the
-comparator, the DAC, the replica path and the controller through d_cosim. That is 580 PSP devices and
-39 poly resistors with an OSDI model of their own, and 680 PSP devices with the whole bench's tile
-pipeline (counted in the blocks' netlists: array 128, phase_gen 123, DAC 72, replica counter 82,
+comparator, the DAC, the replica path and the controller through d_cosim. That is 578 PSP devices and
+39 poly resistors with an OSDI model of their own, and 678 PSP devices with the whole bench's tile
+pipeline (counted in the blocks' netlists: array 128, phase_gen 121, DAC 72, replica counter 82,
 drivers 60, shifters 40, replica 36, comparator 35, clock buffer 4, tile 100). The first cut had
 1,086 and 1,260. Each Newton iteration evaluates every device, and device evaluation takes about
 90 % of a run (the "Transient load time" of ``rusage``), so a run costs its time points times its

@@ -136,14 +136,12 @@ xcwt timer vss cparasitic c=5f
 xmr timer clk16 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; clears the timer in under 1 ns while clk16 is high
 
 * The timer ramps for about 20 ns through the band where both halves of its trip conduct. A
-* short inverter there drew 3.6 uW at fast_hot, nearly all of it crowbar, so each half is two
-* minimum-width devices of L = 0.5 um in series (0.7 uW). The output still falls over 4 to 5 ns
-* of the ramp, more slowly than the short inverter's, so this is not the high-gain trip of the
-* stall note.
-xmtp1 timerp timer vin vin sg13_lv_pmos w=0.3u l=0.5u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u  ; 2x the NMOS, trip near mid-rail
-xmtp2 timern timer timerp vin sg13_lv_pmos w=0.3u l=0.5u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
-xmtn2 timern timer timernn vss sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u
-xmtn1 timernn timer vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u
+* short inverter there drew 3.6 uW at fast_hot, nearly all of it crowbar, so the trip is one
+* minimum-width device a half at L = 1 um (0.8 uW). A series stack of shorter devices draws as
+* little but leaves two internal nodes floating for half of every cycle. The output still falls
+* over 4 to 5 ns of the ramp, so this is not the high-gain trip of the stall note.
+xmtp timern timer vin vin sg13_lv_pmos w=0.3u l=1u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u  ; 2x the NMOS, trip near mid-rail
+xmtn timern timer vss vss sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u
 xcwtn timern vss cparasitic c=2f
 xmcp clk_cmp timern vin vin sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u  ; 20 fF comparator clock input
 xmcn clk_cmp timern vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u

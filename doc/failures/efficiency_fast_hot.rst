@@ -128,15 +128,27 @@ uW. The rest follows the switched capacitance: the group lines, the enable latch
 signals and the ends of the two resistors, each of which the inverter xia charges fully every
 cycle (about 109 fF at fast_hot).
 
-**Fix.** Each half of the timer's trip is now two minimum-width devices of L = 0.5 um in series
-(PMOS 0.3 um, NMOS 0.15 um), which cuts its draw at fast_hot from 3.57 to 0.67 uW, and the timer
-resistor is 780 um (407 kOhm) instead of 800 um. Longer devices move the trip down at slow_cold,
-because the NMOS threshold falls with channel length. The same copy gave 11.21 uW in all at typ
-(0.39 uW less) and 8.30 uW at slow_cold (no change). The output of the new trip falls over 4.2,
-4.0 and 4.8 ns (90 to 10 %) at slow_cold, typ and fast_hot, where the short inverter took 3.4, 2.9
-and 3.8 ns, so this is the lower gain of the two on the same ramp and not the slow, high-gain trip
-of the failure note "Solver stalls where a slow, high-gain trip fires the ph1 chain". phase_gen has
-123 PSP devices instead of 121.
+**Fix.** The timer's trip was first rebuilt with each half as two minimum-width devices of L =
+0.5 um in series (PMOS 0.3 um, NMOS 0.15 um), which cut its draw at fast_hot from 3.57 to 0.67 uW,
+and the timer resistor is 780 um (407 kOhm) instead of 800 um. Longer devices move the trip down
+at slow_cold, because the NMOS threshold falls with channel length. The same copy gave 11.21 uW in
+all at typ (0.39 uW less) and 8.30 uW at slow_cold (no change). The output of that trip fell over
+4.2, 4.0 and 4.8 ns (90 to 10 %) at slow_cold, typ and fast_hot, where the short inverter took 3.4,
+2.9 and 3.8 ns, so it is the lower gain of the two on the same ramp and not the slow, high-gain trip
+of the failure note "Solver stalls where a slow, high-gain trip fires the ph1 chain". The timing,
+driver timing, accuracy and regulation runs below were made with that stack.
+
+The stack's two internal nodes float for half of every cycle with only their junctions on them.
+The crossed-corner runs on it stopped with "Timestep too small" three times in fifteen runs of the
+power stage and driver timing benches (each stop 2.4 to 2.9 ns after a rising edge of clk16, and
+each moved off by a change of 0.1 % elsewhere), against none in seventeen on the phase generator
+before, which is suggestive but no proof. The trip is therefore one device a half at L = 1 um with
+the same widths, which has no internal node. In the same power-stage copy (runs outside the
+repository) it draws 0.77 uW at fast_hot (0.10 uW more than the stack, 16.51 uW for phase_gen in
+all), 0.33 uW at typ and 0.12 uW at slow_cold. Its output falls over 3.97, 4.08 and 5.12 ns, and
+clk_cmp rises 16.13, 13.18 and 11.38 ns after clk16 falls at slow_cold, typ and fast_hot, with the
+dead times and phase widths unchanged to 0.03 ns. phase_gen keeps its 121 PSP devices. The
+regulation, driver timing and accuracy runs below were not repeated on it.
 
 Two other trips were tried in the same copy and dropped. Three minimum-length devices in series each
 half (PMOS 0.3 or 0.15 um, NMOS 0.15 to 0.5 um) cut the crowbar about as much, but at slow_cold the
@@ -202,8 +214,8 @@ still misses in sample 2 and stays in ``signoff/pending``. Sample 2 regulated 5.
 which costs about 0.7 points at a fixed load current), and vdd fell by 2.0 mV over the 1 us span,
 so the decap's term took 0.9 uW off the output (51.09 % without it). Samples 1 and 3 sat 9.1 and
 9.3 mV high. The samples' mean errors differ from those of the earlier runs (+1.58, +1.42 and
-+5.90 mV at 0.45 V), so with two more devices in the circuit the samples most likely drew other
-mismatch; this was not traced. A span of 1 us holds only a few turns of the limit cycle (about 5 mV
++5.90 mV at 0.45 V), so with two more devices in the circuit (the stack) the samples most likely
+drew other mismatch; this was not traced. A span of 1 us holds only a few turns of the limit cycle (about 5 mV
 peak to peak), so where each end of the span falls in it moves the figure by up to about a point
 either way, and a longer span is worth having before the row is judged. The same command at typ
 (``--corner typ``, 1,500 s) gave 60.56 % (60.54 % before; the 0.4 uW saved there is 0.2 points, less

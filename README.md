@@ -132,7 +132,8 @@ These nominal runs printed the efficiency without the decap's stored energy (bel
 comparator-clock trip of the phase generator was then rebuilt to cut its crowbar current (failure
 note "Efficiency at fast_hot below 52 %"), and the same command at 0.45 V gave 52.59 % at
 fast_hot (-0.77 mV at 150 uA, ripple 9.05 mV, limit cycle 5.03 mV, 1,344 s) and 60.56 % at typ
-(-2.41 mV at 200 uA, ripple 7.16 mV, limit cycle 3.40 mV, 1,500 s), on the circuit of this commit.
+(-2.41 mV at 200 uA, ripple 7.16 mV, limit cycle 3.40 mV, 1,500 s), with the trip as a series
+stack, which this commit has made one device a half (below).
 The other rows of the table are from the phase generator before that change. Before it, the
 efficiency at fast_hot missed the specification's 52 %. The lossless 2:1 array would draw 99 uW
 there; the array itself drew 100.2 uW and everything else on vin and vref (drivers, phase generator,
@@ -184,11 +185,12 @@ fast_hot the array drew 100.2 uW of the 129.4 uW (nominal), and everything else 
 uW, against 89.7 of 109.0 uW at typ. Sample 3 sits above the setpoint at every corner, as a
 comparator offset of the same sample would.
 
-The row marked "after the fix" ran on the circuit of this commit, with the phase generator's
-comparator-clock trip rebuilt, by the same command at fast_hot and 0.45 V alone (a clone of the
+The row marked "after the fix" ran with the phase generator's comparator-clock trip rebuilt as
+a series stack of long devices, which the circuit of this commit has replaced by one long device a
+half (0.15 uW more for phase_gen at fast_hot in a copy of the power stage), by the same command at fast_hot and 0.45 V alone (a clone of the
 commit that merged the fix, three runs side by side, 1,616 to 1,656 s each) and with the bench's
 present measure in the deck. Its samples drew other mismatch than the earlier ones, most likely
-because the circuit has two more devices. The other corners and setpoints were not run again on
+because the stack added two devices. The other corners and setpoints were not run again on
 this circuit.
 
 ### Blocks, outside CI
