@@ -412,6 +412,27 @@ about 19.9 uW went to the phase generator, the drivers, the comparator, the leve
 leakage on vin. That copy ran outside ``make crossed`` (plain ngspice in the copied folder, 1,066
 s). So the crossings add little to what fast_hot already draws (24.61 uW at ff_hot_high_rc_slow).
 
+The phase generator again
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+After these runs the comparator-clock trip of the phase generator was rebuilt to cut its crowbar
+current at fast_hot (failure note "Efficiency at fast_hot below 52 %"), first as a series stack of
+two L = 0.5 um devices a half. ``driver_timing`` and ``power_stage`` ran again at every crossed
+corner on that stack (the same commands, a clone of the commit that merged it, two runs side by
+side). Eleven of the fourteen runs went to their end with the figures above to within 0.2 %
+of charge per cycle and 0.1 mV of mean vdd, ph2 at most 0.0007 ns short and every enable edge up to
+2.15 to 3.35 ns after clk16 taken in its own cycle. The largest ph1 shortfall was 0.32 ns, at
+ss_cold_low_rc_fast. Three runs stopped with "Timestep too small" 2.4 to 2.9 ns after a rising edge
+of clk16: ``power_stage`` at ss_cold_high (1.815 us) and sf_cold_high (2.565 us), and
+``driver_timing`` at ff_hot_low (0.565 us). None of the fourteen had stopped on the phase
+generator before. The stops are in the failure note "Solver stalls where a slow, high-gain trip
+fires the ph1 chain". The stack's two internal nodes float for half of every cycle, so the trip is
+now one L = 1 um device a half, which draws about as little. On that last form only the power
+stage ran, at the three sign-off corners (``signoff sim sweeps/crossed.toml power_stage --corner
+typ,slow_cold,fast_hot --samples 0``): 4.8756, 4.8422 and 4.9258 pC a cycle and 0.52907, 0.46041
+and 0.59559 V, within 0.01 % and 0.01 mV of the earlier phase generator, and none stopped. The
+crossed corners were not run on it.
+
 Open points
 -----------
 

@@ -147,8 +147,11 @@ the same widths, which has no internal node. In the same power-stage copy (runs 
 repository) it draws 0.77 uW at fast_hot (0.10 uW more than the stack, 16.51 uW for phase_gen in
 all), 0.33 uW at typ and 0.12 uW at slow_cold. Its output falls over 3.97, 4.08 and 5.12 ns, and
 clk_cmp rises 16.13, 13.18 and 11.38 ns after clk16 falls at slow_cold, typ and fast_hot, with the
-dead times and phase widths unchanged to 0.03 ns. phase_gen keeps its 121 PSP devices. The
-regulation, driver timing and accuracy runs below were not repeated on it.
+dead times and phase widths unchanged to 0.03 ns. phase_gen keeps its 121 PSP devices. The power
+stage bench on it (``signoff sim sweeps/crossed.toml power_stage --corner typ,slow_cold,fast_hot
+--samples 0``) gave 4.8756, 4.8422 and 4.9258 pC a cycle and a mean vdd of 0.52907, 0.46041 and
+0.59559 V, and none of the three runs stopped. The regulation, driver timing and accuracy runs
+below were not repeated on it.
 
 Two other trips were tried in the same copy and dropped. Three minimum-length devices in series each
 half (PMOS 0.3 or 0.15 um, NMOS 0.15 to 0.5 um) cut the crowbar about as much, but at slow_cold the
