@@ -129,8 +129,8 @@ xcw15 ph1_5 vss cparasitic c=80f
 xcw25 ph2_5 vss cparasitic c=80f
 
 * comparator clock
-* clk_cmp must land inside ph2, near its middle at typ (13.2 ns after clk16 falls, of about
-* 28.6 ns of ph2), and no later than 18 ns after clk16 falls at slow_cold (16.1 ns).
+* clk_cmp must land well inside ph2 (at typ 13.2 ns after clk16 falls, 10.5 ns into its 28.6 ns)
+* and no later than 18 ns after clk16 falls at slow_cold (16.1 ns).
 * The resistor's own end capacitance is the timing capacitor, which costs less than a MIM.
 xrt clkb timer vss rppd w=0.5e-6 l=780e-6 b=0   ; 407 kOhm with its own 37 fF and the 5 fF below
 xcwt timer vss cparasitic c=5f
