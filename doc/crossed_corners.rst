@@ -415,7 +415,7 @@ s). So the crossings add little to what fast_hot already draws (24.61 uW at ff_h
 The phase generator again
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-After these runs the comparator-clock trip of the phase generator was rebuilt to cut its crowbar
+After these runs the comparator-clock trip of the phase generator was rebuilt, to cut its crowbar
 current at fast_hot (failure note "Efficiency at fast_hot below 52 %"), first as a series stack of
 two L = 0.5 um devices a half. ``driver_timing`` and ``power_stage`` ran again at every crossed
 corner on that stack (the same commands, a clone of the commit that merged it, two runs side by
@@ -427,8 +427,10 @@ of clk16: ``power_stage`` at ss_cold_high (1.815 us) and sf_cold_high (2.565 us)
 ``driver_timing`` at ff_hot_low (0.565 us). None of the fourteen had stopped on the phase
 generator before. The stops are in the failure note "Solver stalls where a slow, high-gain trip
 fires the ph1 chain". The stack's two internal nodes float for half of every cycle, so the trip is
-now one L = 1 um device a half, which draws about as little. On that last form only the power
-stage ran, at the three sign-off corners (``signoff sim sweeps/crossed.toml power_stage --corner
+then one L = 1 um device a half, which draws about as little. Neither form was landed, because
+CI's load_step run at typ stopped with the second (failure note "Efficiency at fast_hot below
+52 %"), so the tables above are on the phase generator of this commit. On that last form only the
+power stage ran, at the three sign-off corners (``signoff sim sweeps/crossed.toml power_stage --corner
 typ,slow_cold,fast_hot --samples 0``): 4.8756, 4.8422 and 4.9258 pC a cycle and 0.52907, 0.46041
 and 0.59559 V, within 0.01 % and 0.01 mV of the earlier phase generator, and none stopped. The
 crossed corners were not run on it.

@@ -9,10 +9,10 @@
 xia clkb clk16 vin vss sg13g2_inv_1
 xrd clkb dlyb vss rppd w=0.5e-6 l=250e-6 b=0   ; 131 kOhm into its own 13 fF and the 5 fF below, 2.0 ns of dead time at fast_hot
 xcwd dlyb vss cparasitic c=5f
-* The dead-time trip is a short-channel inverter on purpose. A long starved trip has so much gain
+* The trip stages are short-channel inverters on purpose. A long starved trip has so much gain
 * that its output stays flat until the ramp is at mid-rail and then fires the whole ph1 chain
-* inside one long time step, which the solver could not recover from. It draws 0.4 uW at typ
-* and 1.1 uW at fast_hot, mostly crowbar on its 2 ns ramp.
+* inside one long time step, which the solver could not recover from. The crowbar of a short
+* inverter on a 1 ns ramp costs about 0.3 uW.
 xmdp clkd dlyb vin vin sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u  ; 1.7x the NMOS, trip near mid-rail
 xmdn clkd dlyb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
 xcwc clkd vss cparasitic c=2f
@@ -129,20 +129,14 @@ xcw15 ph1_5 vss cparasitic c=80f
 xcw25 ph2_5 vss cparasitic c=80f
 
 * comparator clock
-* clk_cmp must land well inside ph2 (at typ 13.2 ns after clk16 falls, 10.5 ns into its 28.6 ns)
-* and no later than 18 ns after clk16 falls at slow_cold (16.1 ns).
+* clk_cmp must land mid-ph2 at typ and no later than 18 ns after clk16 falls at slow_cold.
 * The resistor's own end capacitance is the timing capacitor, which costs less than a MIM.
-xrt clkb timer vss rppd w=0.5e-6 l=780e-6 b=0   ; 407 kOhm with its own 37 fF and the 5 fF below
+xrt clkb timer vss rppd w=0.5e-6 l=800e-6 b=0   ; 417 kOhm with its own 38 fF and the 5 fF below
 xcwt timer vss cparasitic c=5f
 xmr timer clk16 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; clears the timer in under 1 ns while clk16 is high
 
-* The timer ramps for about 20 ns through the band where both halves of its trip conduct. A
-* short inverter there drew 3.6 uW at fast_hot, nearly all of it crowbar, so the trip is one
-* minimum-width device a half at L = 1 um (0.8 uW). A series stack of shorter devices draws as
-* little but leaves two internal nodes floating for half of every cycle. The output still falls
-* over 4 to 5 ns of the ramp, so this is not the high-gain trip of the stall note.
-xmtp timern timer vin vin sg13_lv_pmos w=0.3u l=1u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u  ; 2x the NMOS, trip near mid-rail
-xmtn timern timer vss vss sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u
+xmtp timern timer vin vin sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u  ; short trip stage as in the dead time, near mid-rail
+xmtn timern timer vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
 xcwtn timern vss cparasitic c=2f
 xmcp clk_cmp timern vin vin sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u  ; 20 fF comparator clock input
 xmcn clk_cmp timern vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u

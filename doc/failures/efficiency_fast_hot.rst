@@ -128,7 +128,7 @@ uW. The rest follows the switched capacitance: the group lines, the enable latch
 signals and the ends of the two resistors, each of which the inverter xia charges fully every
 cycle (about 109 fF at fast_hot).
 
-**Fix.** The timer's trip was first rebuilt with each half as two minimum-width devices of L =
+**A fix that was tried.** The timer's trip was first rebuilt with each half as two minimum-width devices of L =
 0.5 um in series (PMOS 0.3 um, NMOS 0.15 um), which cut its draw at fast_hot from 3.57 to 0.67 uW,
 and the timer resistor is 780 um (407 kOhm) instead of 800 um. Longer devices move the trip down
 at slow_cold, because the NMOS threshold falls with channel length. The same copy gave 11.21 uW in
@@ -142,12 +142,12 @@ The stack's two internal nodes float for half of every cycle with only their jun
 The crossed-corner runs on it stopped with "Timestep too small" three times in fifteen runs of the
 power stage and driver timing benches (each stop 2.4 to 2.9 ns after a rising edge of clk16, and
 each moved off by a change of 0.1 % elsewhere), against none in seventeen on the phase generator
-before, which is suggestive but no proof. The trip is therefore one device a half at L = 1 um with
+before, which is suggestive but no proof. The trip was then made one device a half at L = 1 um with
 the same widths, which has no internal node. In the same power-stage copy (runs outside the
 repository) it draws 0.77 uW at fast_hot (0.10 uW more than the stack, 16.51 uW for phase_gen in
 all), 0.33 uW at typ and 0.12 uW at slow_cold. Its output falls over 3.97, 4.08 and 5.12 ns, and
 clk_cmp rises 16.13, 13.18 and 11.38 ns after clk16 falls at slow_cold, typ and fast_hot, with the
-dead times and phase widths unchanged to 0.03 ns. phase_gen keeps its 121 PSP devices. The power
+dead times and phase widths unchanged to 0.03 ns, with phase_gen at its 121 PSP devices. The power
 stage bench on it (``signoff sim sweeps/crossed.toml power_stage --corner typ,slow_cold,fast_hot
 --samples 0``) gave 4.8756, 4.8422 and 4.9258 pC a cycle and a mean vdd of 0.52907, 0.46041 and
 0.59559 V, and none of the three runs stopped. The regulation, driver timing and accuracy runs
@@ -210,7 +210,7 @@ vset=0.45`` (after ``make build/uncapped.toml``, nominal, schematic, 1,344 s on 
 with a load average of about five) gave 52.59 % at 150 uA, with 126.7 uW in, 66.6 uW out (the
 decap's term included), vdd_error_mv -0.77 mV (the 150 uA plateau), ripple_mv 9.05 and
 limit_cycle_mv 5.03. That is 2.7 uW less input power than the 129.4 uW of the cut copy above, close
-to the 2.9 uW that the power-stage copy showed. The nominal run now meets 52 %, but the worst
+to the 2.9 uW that the power-stage copy showed. The nominal run with the stack met 52 %, but the worst
 mismatch sample (50.27 %) needed about 4.4 uW. The same command with ``--samples 3`` (1,616 to
 1,656 s a run, three side by side) gave 52.67, 50.40 and 52.52 % in samples 1, 2 and 3, so the row
 still misses in sample 2 and stays in ``signoff/pending``. Sample 2 regulated 5.6 mV low (0.4444 V,
@@ -224,6 +224,21 @@ either way, and a longer span is worth having before the row is judged. The same
 (``--corner typ``, 1,500 s) gave 60.56 % (60.54 % before; the 0.4 uW saved there is 0.2 points, less
 than the spread that the short span leaves), vdd_error_mv -2.41 mV (the 200 uA plateau), ripple_mv
 7.16 and limit_cycle_mv 3.40.
+
+**Why it was not landed.** CI on the commit with the single-device trip (``bash .ci/run`` on a
+fresh clone, stopped by hand once the row was lost) had the load_step bench at typ stop with
+"Timestep too small" at 7.3777 us, 2.2 ns after a rising edge of clk16 where ph1 starts, with OSDI
+warnings on both of phase_gen's resistors just before. That run had gone to its end on the phase
+generator before in the two CI runs before it, and step_undershoot and step_recovery are rows that
+are met, so CI would have failed on the simulator's stop. The overhead bench at typ in the same run
+gave 10.66 uW (11.35 uW before). With the stops of the crossed corners above, four runs stopped
+with the rebuilt trip in either form, against one in the last CI run and none in the fourteen
+crossed runs on the phase generator before. We cannot tell from so few runs whether the trip makes
+stops likelier or the circuit change only moved the runs onto other trajectories (failure note
+"Solver stalls where a slow, high-gain trip fires the ph1 chain"), so the landed phase generator is
+the one before the change, whose CI runs are known, and the efficiency row stays in
+``signoff/pending`` with both sets of figures. The fix comes back once the simulator's stops are
+dealt with.
 
 **What is still open.** The next item is the comparator. A copy of the power-stage bench with the
 comparator in place of the 20 fF (vset 0.45 V from a source, vdd near 0.59 V, so it decided the same

@@ -199,4 +199,8 @@ a 0.2 ns limit (433 s) and with the timer resistor 781 um instead of 780 um (395
 cycle 4.8777 and 4.8769 pC and mean vdd 0.58134 and 0.58136 V, against 4.877 pC and 0.5814 V on the
 earlier phase generator. A change of 0.13 % in one resistor moved the run off the stop, so we read
 this stop as another trajectory that meets the simulator's failed retry, not as a fault of the new
-trip.
+trip. Two more runs on that stack stopped at crossed corners, and CI on the trip's next form (one
+long device a half) lost the load_step run at typ at 7.3777 us, 2.2 ns after a rising edge of
+clk16, a run that had gone to its end in the CI runs before. Since that would fail rows that are
+met, the phase generator was put back as it was (failure note "Efficiency at fast_hot below 52 %").
+Whether the trip made the stops likelier or only moved the runs cannot be told from four stops.

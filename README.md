@@ -119,23 +119,19 @@ run at typ and 0.45 V was made before the replica counter of our own flip-flops 
 | Corner, setpoint | Mean error (worst plateau) | Ripple at 200 uA | Efficiency at 150 uA | Limit cycle at 20 uA | Settings, run time |
 |---|---|---|---|---|---|
 | typ, 0.40 V | +2.43 mV (200 uA), -1.82 mV at 20 uA | 19.1 mV | | 8.3 mV | trap, 432 s |
-| typ, 0.45 V | -2.18 mV (200 uA), -1.16 and +1.43 mV at 20 and 150 uA | 8.5 mV | 63.8 % by the bench's earlier measure; 60.54 % with the present one (below); 60.56 % after the phase generator's fix | 4.3 mV | trap, 1,233 s |
+| typ, 0.45 V | -2.18 mV (200 uA), -1.16 and +1.43 mV at 20 and 150 uA | 8.5 mV | 63.8 % by the bench's earlier measure; 60.54 % with the present one (below) | 4.3 mV | trap, 1,233 s |
 | typ, 0.50 V | -1.17 mV (100 uA), -0.68 mV at 20 uA | | | 3.3 mV | gear, 897 s |
 | slow_cold, 0.40 V | -1.72 mV (20 uA), -0.47 mV at 200 uA | 21.5 mV | | 5.9 mV | trap, 437 s |
 | slow_cold, 0.45 V | -1.82 mV (200 uA), -1.22 and -1.13 mV at 20 and 150 uA | 4.5 mV | 63.95 % by the earlier measure; 67.42 % with the present one | 3.8 mV | gear, 891 s |
 | slow_cold, 0.50 V | -0.92 mV (100 uA), -0.84 mV at 20 uA | | | 8.1 mV | trap, 744 s |
 | fast_hot, 0.40 V | -1.70 mV (20 uA), -0.32 mV at 200 uA | 12.5 mV | | 6.4 mV | gear, 634 s |
-| fast_hot, 0.45 V | -0.84 mV (150 uA), -0.17 and -0.69 mV at 20 and 200 uA | 9.2 mV | 51.55 % by the earlier measure; 51.53 % with the present one; 52.59 % after the phase generator's fix (below) | 4.4 mV | trap, 1,004 s |
+| fast_hot, 0.45 V | -0.84 mV (150 uA), -0.17 and -0.69 mV at 20 and 200 uA | 9.2 mV | 51.55 % by the earlier measure; 51.53 % with the present one, below the 52 % limit | 4.4 mV | trap, 1,004 s |
 | fast_hot, 0.50 V | -0.78 mV (20 uA), -0.76 mV at 100 uA | | | 2.5 mV | gear, 1,224 s |
 
 These nominal runs printed the efficiency without the decap's stored energy (below). The
-comparator-clock trip of the phase generator was then rebuilt to cut its crowbar current (failure
-note "Efficiency at fast_hot below 52 %"), and the same command at 0.45 V gave 52.59 % at
-fast_hot (-0.77 mV at 150 uA, ripple 9.05 mV, limit cycle 5.03 mV, 1,344 s) and 60.56 % at typ
-(-2.41 mV at 200 uA, ripple 7.16 mV, limit cycle 3.40 mV, 1,500 s), with the trip as a series
-stack, which this commit has made one device a half (below).
-The other rows of the table are from the phase generator before that change. Before it, the
-efficiency at fast_hot missed the specification's 52 %. The lossless 2:1 array would draw 99 uW
+efficiency at fast_hot misses the specification's 52 %. A phase generator with a rebuilt
+comparator-clock trip, which is not in this commit, gave 52.59 % there (failure note "Efficiency at
+fast_hot below 52 %"). The lossless 2:1 array would draw 99 uW
 there; the array itself drew 100.2 uW and everything else on vin and vref (drivers, phase generator,
 comparator, ladder, level shifters, replica counter and leakage at 1.32 V and 85 C) 29.2 uW, about 7
 uW over the plan's budget for that corner.
@@ -145,17 +141,17 @@ uW over the plan's budget for that corner.
 The three mismatch samples of each regulation row (the kit's local mismatch, seeds 1 to 3) ran to
 their end with `signoff sim build/uncapped.toml regulation --corner C --samples 3 --at
 vset=0.40,0.45,0.50`, one corner a clone of the commit "Add the failure note on the efficiency miss
-at fast_hot" (the phase generator before its fix), the three corners side by side with up to 30 runs on the
+at fast_hot" (the circuit of this commit), the three corners side by side with up to 30 runs on the
 eight cores, which took 66 minutes in all; a run took 1,538 to 3,238 s of wall time. The worst
 sample of each row:
 
 | Row | Limit | typ | slow_cold | fast_hot |
 |---|---|---|---|---|
 | vdd_error_400 | within 15 mV | +6.02 mV (sample 3) | -3.15 mV (sample 1) | +7.28 mV (sample 3) |
-| vdd_error_450 | within 15 mV | -4.44 mV (sample 1) | +3.26 mV (sample 3) | +5.90 mV (sample 3); +9.34 mV (sample 1) after the fix |
+| vdd_error_450 | within 15 mV | -4.44 mV (sample 1) | +3.26 mV (sample 3) | +5.90 mV (sample 3) |
 | vdd_error_500 | within 15 mV | -4.52 mV (sample 1) | +1.78 mV (sample 3) | +4.99 mV (sample 3) |
 | ripple | at most 25 mV | 21.3 mV (0.40 V, sample 3) | 12.4 mV (0.40 V, sample 1) | 12.8 mV (0.40 V, sample 2) |
-| efficiency | at least 52 % | 60.21 % (sample 2) | 67.34 % (sample 1) | 50.27 % (sample 1), missed in all three samples and the nominal run; after the fix 50.40 % (sample 2), missed in one sample |
+| efficiency | at least 52 % | 60.21 % (sample 2) | 67.34 % (sample 1) | 50.27 % (sample 1), missed in all three samples and the nominal run |
 | efficiency_typ (stretch) | at least 62 % | 60.21 % (sample 2), missed in every sample and the nominal run | | |
 | loop_stability | at most 25 mV | 9.6 mV (0.40 V, sample 1) | 10.3 mV (0.50 V, sample 1) | 9.2 mV (0.40 V, sample 2) |
 
@@ -171,7 +167,6 @@ Each run's figures, samples 1, 2 and 3 (mean error is the worst plateau's):
 | slow_cold, 0.50 V | -1.77, -0.88, +1.78 | 2.9, 4.7, 3.4 | | 10.3, 7.6, 9.0 |
 | fast_hot, 0.40 V | +2.18, +1.02, +7.28 | 12.7, 12.8, 10.7 | | 6.2, 9.2, 7.4 |
 | fast_hot, 0.45 V | +1.58, +1.42, +5.90 | 8.6, 8.2, 11.0 | 50.27, 50.54, 51.10 | 4.9, 4.5, 4.8 |
-| fast_hot, 0.45 V, after the fix | +9.34, -5.63, +9.08 | 11.0, 11.2, 10.7 | 52.67, 50.40, 52.52 | 5.9, 5.2, 5.4 |
 | fast_hot, 0.50 V | -2.17, +0.88, +4.99 | 7.3, 7.4, 8.0 | | 2.7, 4.0, 3.9 |
 
 The efficiency figures come from copies of the 0.45 V runs' folders, cut at the end of the 150 uA
@@ -185,20 +180,17 @@ fast_hot the array drew 100.2 uW of the 129.4 uW (nominal), and everything else 
 uW, against 89.7 of 109.0 uW at typ. Sample 3 sits above the setpoint at every corner, as a
 comparator offset of the same sample would.
 
-The row marked "after the fix" ran with the phase generator's comparator-clock trip rebuilt as
-a series stack of long devices, which the circuit of this commit has replaced by one long device a
-half (0.15 uW more for phase_gen at fast_hot in a copy of the power stage), by the same command at fast_hot and 0.45 V alone (a clone of the
-commit that merged the fix, three runs side by side, 1,616 to 1,656 s each) and with the bench's
-present measure in the deck. Its samples drew other mismatch than the earlier ones, most likely
-because the stack added two devices. The other corners and setpoints were not run again on
-this circuit.
+With the rebuilt comparator-clock trip that was tried and not landed, the same command at fast_hot
+and 0.45 V alone gave 52.67, 50.40 and 52.52 % in the three samples (mean errors +9.34, -5.63 and
++9.08 mV, ripple 11.0, 11.2 and 10.7 mV, limit cycle 5.9, 5.2 and 5.4 mV), so the row would still
+miss in one sample. The failure note "Efficiency at fast_hot below 52 %" says why it was not landed.
 
 ### Blocks, outside CI
 
 | Bench | Figure | Corner | Run |
 |---|---|---|---|
-| driver_timing | no ph2 of the swept group shorter than the always-enabled group's by more than 0.0003 ns; ph1 up to 0.121 ns short where the enable edge met the latch's closing; an edge up to 3.55 ns after clk16 is taken in its own cycle | slow_cold | `signoff sim signoff/wurmep.toml driver_timing --corner slow_cold` (what `make driver` runs), 42,233 points, 127,897 iterations, 254 s |
-| driver_timing | ph2 at most 1.2e-5 ns short, ph1 at most 0.020 ns; edges up to 2.05 ns after clk16 taken in their own cycle | fast_hot | the same with `--corner fast_hot`, 43,189 points, 133,651 iterations, 550 s |
+| driver_timing | no ph2 of the swept group shorter than the always-enabled group's by more than 0.002 ns; ph1 up to 0.51 ns short where the enable edge met the latch's closing; an edge up to 3.55 ns after clk16 is taken in its own cycle | slow_cold | `make driver` (signoff sim of `driver_timing`), 39,856 points, 118,386 iterations, 454 s |
+| driver_timing | ph2 at most 4e-6 ns short, ph1 at most 0.014 ns; edges up to 2.15 ns after clk16 taken in their own cycle | fast_hot | the same, 40,360 points, 115,492 iterations, 386 s |
 | counter | 0 illegal steps from every start state, 16 counts or more; 213 nA at 17.7 MHz | typ | `make counter` (signoff sim of `counter`), 136 s |
 | counter | 0 illegal steps; 20.3 nA at 1.74 MHz | slow_cold | the same, 156 s |
 | counter | 0 illegal steps; 1.19 uA at 94.0 MHz | fast_hot | the same, 140 s |
@@ -206,9 +198,10 @@ this circuit.
 | tile load | 25.6 to 173.8 uA of vdd load; 0.48 V cheaper per replica cycle at activity 0 by 33, 14.9 and 14.6 %; at activity 1, 0.48 V cheaper at typ and slow_cold and 0.42 V cheaper by 8.9 % at fast_hot | all three | `python3 sweeps/tile_load.py --timing` ("Tile load") |
 | every block | each block's shortest bench (level_shift, counter, driver_timing, power_stage, overhead) met its target at seven crossed corners; no-load power 7.3 to 24.6 uW (the specification's 12 uW applies at typ alone; fast_hot itself drew 23.65 uW in a copy of the overhead deck outside the repository) | crossings of process, Vin, temperature and passives | `make crossed` ("Crossed corners") |
 
-The driver timing runs are on the circuit of this commit, with gear. The kit's Liberty gives sg13g2_dfrbpq_1 a clock-to-Q of 0.24 to 0.49 ns at its slow
+The driver timing runs used trap and still had the ungated ph1 inverter that was dropped later (it
+drove nothing). The kit's Liberty gives sg13g2_dfrbpq_1 a clock-to-Q of 0.24 to 0.49 ns at its slow
 corner (1.08 V, 125 C, 1 to 39 fF, clock slew 0.02 to 0.17 ns) and 0.11 to 0.23 ns at its fast
-corner, so the controller's group code reaches the latches with at least 1.8 ns of margin at
+corner, so the controller's group code reaches the latches with at least 1.9 ns of margin at
 fast_hot and 3.0 ns at slow_cold, before the clock tree.
 
 The regulation loop's law was fixed on the cycle-level iteration of the charge balance
