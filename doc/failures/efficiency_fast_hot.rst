@@ -128,30 +128,31 @@ uW. The rest follows the switched capacitance: the group lines, the enable latch
 signals and the ends of the two resistors, each of which the inverter xia charges fully every
 cycle (about 109 fF at fast_hot).
 
-**A fix that was tried.** The timer's trip was first rebuilt with each half as two minimum-width devices of L =
-0.5 um in series (PMOS 0.3 um, NMOS 0.15 um), which cut its draw at fast_hot from 3.57 to 0.67 uW,
-and the timer resistor is 780 um (407 kOhm) instead of 800 um. Longer devices move the trip down
-at slow_cold, because the NMOS threshold falls with channel length. The same copy gave 11.21 uW in
-all at typ (0.39 uW less) and 8.30 uW at slow_cold (no change). The output of that trip fell over
-4.2, 4.0 and 4.8 ns (90 to 10 %) at slow_cold, typ and fast_hot, where the short inverter took 3.4,
-2.9 and 3.8 ns, so it is the lower gain of the two on the same ramp and not the slow, high-gain trip
-of the failure note "Solver stalls where a slow, high-gain trip fires the ph1 chain". The timing,
-driver timing, accuracy and regulation runs below were made with that stack.
+**A fix that was tried.** The timer's trip was first rebuilt with each half as two minimum-width
+devices of L = 0.5 um in series (PMOS 0.3 um, NMOS 0.15 um), which cut its draw at fast_hot from
+3.57 to 0.67 uW, and the timer resistor is 780 um (407 kOhm) instead of 800 um. Longer devices move
+the trip down at slow_cold, because the NMOS threshold falls with channel length. The same copy gave
+11.21 uW in all at typ (0.39 uW less) and 8.30 uW at slow_cold (no change). The output of that trip
+fell over 4.2, 4.0 and 4.8 ns (90 to 10 %) at slow_cold, typ and fast_hot, where the short inverter
+took 3.4, 2.9 and 3.8 ns, so it is the lower gain of the two on the same ramp and not the slow,
+high-gain trip of the failure note "Solver stalls where a slow, high-gain trip fires the ph1 chain".
+The timing, driver timing, accuracy and regulation runs below were made with that stack.
 
-The stack's two internal nodes float for half of every cycle with only their junctions on them.
-The crossed-corner runs on it stopped with "Timestep too small" three times in fifteen runs of the
-power stage and driver timing benches (each stop 2.4 to 2.9 ns after a rising edge of clk16, and
-each moved off by a change of 0.1 % elsewhere), against none in seventeen on the phase generator
-before, which is suggestive but no proof. The trip was then made one device a half at L = 1 um with
-the same widths, which has no internal node. In the same power-stage copy (runs outside the
-repository) it draws 0.77 uW at fast_hot (0.10 uW more than the stack, 16.51 uW for phase_gen in
-all), 0.33 uW at typ and 0.12 uW at slow_cold. Its output falls over 3.97, 4.08 and 5.12 ns, and
-clk_cmp rises 16.13, 13.18 and 11.38 ns after clk16 falls at slow_cold, typ and fast_hot, with the
-dead times and phase widths unchanged to 0.03 ns, with phase_gen at its 121 PSP devices. The power
-stage bench on it (``signoff sim sweeps/crossed.toml power_stage --corner typ,slow_cold,fast_hot
---samples 0``) gave 4.8756, 4.8422 and 4.9258 pC a cycle and a mean vdd of 0.52907, 0.46041 and
-0.59559 V, and none of the three runs stopped. The regulation, driver timing and accuracy runs
-below were not repeated on it.
+The stack's two internal nodes float for half of every cycle with only their junctions on them. Runs
+of the power stage and driver timing benches on it stopped with "Timestep too small" three times in
+seventeen (fourteen at the crossed corners and three copies of one deck with the clock source's
+resistance moved by 0.01 to 0.1 %), each 2.4 to 2.9 ns after a rising edge of clk16, and two of the
+stops went away with a change of 0.1 % or less elsewhere. The same seventeen on the phase generator
+before had no stop, which is suggestive but no proof. The trip was then made one device a half at
+L = 1 um with the same widths, which has no internal node. In the same power-stage copy (runs
+outside the repository) it draws 0.77 uW at fast_hot (0.10 uW more than the stack, 16.51 uW for
+phase_gen in all), 0.33 uW at typ and 0.12 uW at slow_cold. Its output falls over 3.97, 4.08 and
+5.12 ns, and clk_cmp rises 16.13, 13.18 and 11.38 ns after clk16 falls at slow_cold, typ and
+fast_hot, with the dead times and phase widths unchanged to 0.03 ns, with phase_gen at its 121 PSP
+devices. The power stage bench on it (``signoff sim sweeps/crossed.toml power_stage --corner
+typ,slow_cold,fast_hot --samples 0``) gave 4.8756, 4.8422 and 4.9258 pC a cycle and a mean vdd of
+0.52907, 0.46041 and 0.59559 V, and none of the three runs stopped. The regulation, driver timing
+and accuracy runs below were not repeated on it.
 
 Two other trips were tried in the same copy and dropped. Three minimum-length devices in series each
 half (PMOS 0.3 or 0.15 um, NMOS 0.15 to 0.5 um) cut the crowbar about as much, but at slow_cold the
@@ -210,15 +211,15 @@ vset=0.45`` (after ``make build/uncapped.toml``, nominal, schematic, 1,344 s on 
 with a load average of about five) gave 52.59 % at 150 uA, with 126.7 uW in, 66.6 uW out (the
 decap's term included), vdd_error_mv -0.77 mV (the 150 uA plateau), ripple_mv 9.05 and
 limit_cycle_mv 5.03. That is 2.7 uW less input power than the 129.4 uW of the cut copy above, close
-to the 2.9 uW that the power-stage copy showed. The nominal run with the stack met 52 %, but the worst
-mismatch sample (50.27 %) needed about 4.4 uW. The same command with ``--samples 3`` (1,616 to
+to the 2.9 uW that the power-stage copy showed. The nominal run with the stack met 52 %, but the
+worst mismatch sample (50.27 %) needed about 4.4 uW. The same command with ``--samples 3`` (1,616 to
 1,656 s a run, three side by side) gave 52.67, 50.40 and 52.52 % in samples 1, 2 and 3, so the row
 still misses in sample 2 and stays in ``signoff/pending``. Sample 2 regulated 5.6 mV low (0.4444 V,
-which costs about 0.7 points at a fixed load current), and vdd fell by 2.0 mV over the 1 us span,
-so the decap's term took 0.9 uW off the output (51.09 % without it). Samples 1 and 3 sat 9.1 and
-9.3 mV high. The samples' mean errors differ from those of the earlier runs (+1.58, +1.42 and
-+5.90 mV at 0.45 V), so with two more devices in the circuit (the stack) the samples most likely
-drew other mismatch; this was not traced. A span of 1 us holds only a few turns of the limit cycle (about 5 mV
+which costs about 0.7 points at a fixed load current), and vdd fell by 2.0 mV over the 1 us span, so
+the decap's term took 0.9 uW off the output (51.09 % without it). Samples 1 and 3 sat 9.1 and 9.3 mV
+high. The samples' mean errors differ from those of the earlier runs (+1.58, +1.42 and +5.90 mV at
+0.45 V), so with two more devices in the circuit (the stack) the samples most likely drew other
+mismatch; this was not traced. A span of 1 us holds only a few turns of the limit cycle (about 5 mV
 peak to peak), so where each end of the span falls in it moves the figure by up to about a point
 either way, and a longer span is worth having before the row is judged. The same command at typ
 (``--corner typ``, 1,500 s) gave 60.56 % (60.54 % before; the 0.4 uW saved there is 0.2 points, less
@@ -232,8 +233,8 @@ warnings on both of phase_gen's resistors just before. That run had gone to its 
 generator before in the two CI runs before it, and step_undershoot and step_recovery are rows that
 are met, so CI would have failed on the simulator's stop. The overhead bench at typ in the same run
 gave 10.66 uW (11.35 uW before). With the stops of the crossed corners above, four runs stopped
-with the rebuilt trip in either form, against one in the last CI run and none in the fourteen
-crossed runs on the phase generator before. We cannot tell from so few runs whether the trip makes
+with the rebuilt trip in either form, against one in the last CI run and none in the same
+seventeen runs on the phase generator before. We cannot tell from so few runs whether the trip makes
 stops likelier or the circuit change only moved the runs onto other trajectories (failure note
 "Solver stalls where a slow, high-gain trip fires the ph1 chain"), so the landed phase generator is
 the one before the change, whose CI runs are known, and the efficiency row stays in
