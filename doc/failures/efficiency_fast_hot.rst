@@ -130,7 +130,7 @@ cycle (about 109 fF at fast_hot).
 
 **A fix that was tried.** The timer's trip was first rebuilt with each half as two minimum-width
 devices of L = 0.5 um in series (PMOS 0.3 um, NMOS 0.15 um), which cut its draw at fast_hot from
-3.57 to 0.67 uW, and the timer resistor is 780 um (407 kOhm) instead of 800 um. Longer devices move
+3.57 to 0.67 uW, with the timer resistor at 780 um (407 kOhm) instead of 800 um. Longer devices move
 the trip down at slow_cold, because the NMOS threshold falls with channel length. The same copy gave
 11.21 uW in all at typ (0.39 uW less) and 8.30 uW at slow_cold (no change). The output of that trip
 fell over 4.2, 4.0 and 4.8 ns (90 to 10 %) at slow_cold, typ and fast_hot, where the short inverter
