@@ -189,6 +189,7 @@ trajectory onto the stop. With a 0.2 ns limit it ran to its end as well (4,171 s
 against 566,182 for the earlier 0.25 ns run, -0.95 mV, rank 0 as expected), one run and no proof
 that 0.2 ns is safe. A copy with reltol 1e-3 was stopped unfinished when the session ended, without
 a stop of its own until then.
+
 The power stage alone stopped the same way once more at a crossed corner (ss, 1.32 V, 0 C, res wcs,
 cap bcs), on the phase generator with the comparator-clock trip of two long devices in series each
 half: ``signoff sim sweeps/crossed.toml power_stage --corner ss_cold_high``, "Timestep too small"

@@ -75,20 +75,21 @@ Up to eight runs shared the machine's eight cores.
 
 ### In CI
 
-`bash .ci/run` on a fresh clone of the commit "Put the phase generator back as it was, ...", with
-an empty HOME and nothing else on the machine, took 94 minutes (5,661 s, the spec check 5,593 s) and
+`bash .ci/run` on a fresh clone of the commit "Put the phase generator back as it was, ...", with an
+empty HOME and nothing else on the machine, took 94 minutes (5,661 s, the spec check 5,593 s) and
 ended SIGNOFF OPEN: lock PASS, faults PASS, spec OPEN with 6 of 23 rows met (function_tt,
 step_undershoot, step_recovery, startup, overhead, level_shifter) and every other row in
 `signoff/pending`. Its decks are those of the CI run of the commit "Count the decap's stored energy
 in the regulation bench's efficiency, ..." (84 minutes then), and the figures of the six met rows
-came out the same (the other cells of the table were not compared; the run times are that run's). One run did not reach its end, as in that run: the whole bench at fast_hot and activity 1
-stopped at 18.13 us, inside its second window, with "Timestep too small" (3.1e-22 s), so function
-and rank_high have no figure there from CI; the figures in that column are from the CI run of the
-commit "Use gear after trap stopped the startup bench at slow_cold, ...", on the same circuit, where
-that run went to its end in 4,833 s. The stop is in the failure note "Solver stalls where a slow,
-high-gain trip fires the ph1 chain" and in `signoff/pending`, where the rows it hit are listed.
-Every other run went to its end, except the regulation runs, which CI stops after about a minute.
-The commits after this one change only documents.
+came out the same (the other cells of the table were not compared; the run times are that run's).
+One run did not reach its end, as in that run: the whole bench at fast_hot and activity 1 stopped at
+18.13 us, inside its second window, with "Timestep too small" (3.1e-22 s), so function and rank_high
+have no figure there from CI; the figures in that column are from the CI run of the commit "Use gear
+after trap stopped the startup bench at slow_cold, ...", on the same circuit, where that run went to
+its end in 4,833 s. The stop is in the failure note "Solver stalls where a slow, high-gain trip
+fires the ph1 chain" and in `signoff/pending`, where the rows it hit are listed. Every other run
+went to its end, except the regulation runs, which CI stops after about a minute. The commits after
+this one change only documents.
 
 | Row | Limit | typ | slow_cold | fast_hot | Run time of a run |
 |---|---|---|---|---|---|
