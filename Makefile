@@ -68,10 +68,10 @@ CROSSED_CORNERS := ss_cold_high:2.73u:633n ss_hot_low:300n:101n ff_cold_high:68n
 
 crossed: rtl
 	@status=0; \
+	run() { bench=$$1; shift; signoff sim $(CROSSED) $$bench --corner $$corner --samples 0 -j 1 \
+	  --out $(BUILD)/signoff/crossed/$$bench.$$corner "$$@" || status=1; }; \
 	for entry in $(CROSSED_CORNERS); do \
 	  corner=$${entry%%:*}; periods=$${entry#*:}; slow=$${periods%%:*}; fast=$${periods#*:}; \
-	  run() { bench=$$1; shift; signoff sim $(CROSSED) $$bench --corner $$corner --samples 0 -j 1 \
-	    --out $(BUILD)/signoff/crossed/$$bench.$$corner "$$@" || status=1; }; \
 	  run level_shift --at vtile=0.40 --at ring_period=$$slow; \
 	  run counter --at ring_period=$$fast; \
 	  run driver_timing; \
