@@ -1,4 +1,4 @@
-wurmep no-load input power at 0.45 V
+wurmep no-load input power
 
 .param code = 'floor((vset - 0.40) / 0.005 + 0.5)'
 .param search_time = 1 search_level = 0 code_after = code
