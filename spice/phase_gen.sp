@@ -9,7 +9,7 @@
 xia clkb clk16 vin vss sg13g2_inv_1
 xrd clkb dlyb vss rppd w=0.5e-6 l=250e-6 b=0   ; 131 kOhm into its own 13 fF and the 5 fF below, 2.0 ns of dead time at fast_hot
 xcwd dlyb vss cparasitic c=5f
-* The trip stages are short-channel inverters on purpose. A long starved trip has so much gain
+* The dead-time trip is a short-channel inverter on purpose. A long starved trip has so much gain
 * that its output stays flat until the ramp is at mid-rail and then fires the whole ph1 chain
 * inside one long time step, which the solver could not recover from. The crowbar of a short
 * inverter on a 1 ns ramp costs about 0.3 uW.
@@ -135,8 +135,12 @@ xrt clkb timer vss rppd w=0.5e-6 l=800e-6 b=0   ; 417 kOhm with its own 38 fF an
 xcwt timer vss cparasitic c=5f
 xmr timer clk16 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; clears the timer in under 1 ns while clk16 is high
 
-xmtp timern timer vin vin sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u  ; short trip stage as in the dead time, near mid-rail
-xmtn timern timer vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
+* The timer spends about 20 ns of every cycle in the band where both halves of its trip conduct.
+* A short inverter there drew 0.7 uW at typ and 3.6 uW at fast_hot, nearly all of it crowbar, so
+* each half is one minimum-width device at L = 1 um. Its output still falls over 4 to 5 ns, and
+* it drives only clk_cmp's inverter, not the ph1 chain.
+xmtp timern timer vin vin sg13_lv_pmos w=0.3u l=1u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u  ; 2x the NMOS, trip near mid-rail
+xmtn timern timer vss vss sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u
 xcwtn timern vss cparasitic c=2f
 xmcp clk_cmp timern vin vin sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u  ; 20 fF comparator clock input
 xmcn clk_cmp timern vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
