@@ -14,7 +14,7 @@ vtile vdd 0 0.45
 * clock through the top's input buffer
 vclock clk_src 0 pulse(0 {vdd} 0 0.3n 0.3n 30.95n 62.5n)
 rclock clk_src clk16_in 100
-xclkbuf clk16 clk16_in vin 0 sg13g2_buf_4
+xclkbuf clk16 clk16_in vin 0 sg13g2_buf_2
 
 * enables
 ven0 en0 0 pwl(

@@ -16,7 +16,7 @@ varray vin vin_array 0
 * clock, through source resistance and the top's input buffer
 vclock clk_src 0 pulse(0 {vdd} 0 0.3n 0.3n 30.95n 62.5n)
 rclock clk_src clk16_in 100
-xclkbuf clk16 clk16_in vin 0 sg13g2_buf_4
+xclkbuf clk16 clk16_in vin 0 sg13g2_buf_2
 
 * enables: the group code of N = units (groups of 1, 1, 2, 4, 8 and 16), each through the
 * buffer the controller output has

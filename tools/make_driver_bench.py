@@ -47,7 +47,7 @@ def lines():
     yield "* clock through the top's input buffer"
     yield "vclock clk_src 0 pulse(0 {vdd} 0 0.3n 0.3n 30.95n 62.5n)"
     yield "rclock clk_src clk16_in 100"
-    yield "xclkbuf clk16 clk16_in vin 0 sg13g2_buf_4"
+    yield "xclkbuf clk16 clk16_in vin 0 sg13g2_buf_2"
     yield ""
     yield "* enables"
     yield "ven0 en0 0 pwl("
