@@ -82,7 +82,9 @@ vntol 1e-5, rshunt 1e12, KLU). It has no XSPICE device, so trtol stays at 7. ``t
 drops the line and sets its own.
 
 Every figure below comes from the schematic at the corner's nominal models, without mismatch, on
-the circuit of the commit that added this file. Up to three of these runs went side by side,
+the circuit of the commit that added this file. The comparator-clock trip and the clock input
+buffer have changed since (failure note "No-load overhead above 12 uW at 0.50 V"), and the
+crossings were not run again on them. Up to three of these runs went side by side,
 one thread each, on a machine shared with other runs, so the run times are only a guide.
 
 Results

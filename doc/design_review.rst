@@ -6,9 +6,10 @@ concrete cases through it by hand and with small cycle-level iterations, and a s
 plan added three cases. A review of the plan's changes after the first cut added four more (C1 to
 C4). A review of the landed first cut, which also ran short block simulations, added D1 to D3 and
 two cases run on the whole top (H1, H2), and a review of the plan's changes after it added E1 to E7.
-F1 is the review of a proposed change of the settle rule, which was not taken. The table keeps each
-failing case, how bad it was, what we changed and the test or run that now covers it. A cover marked
-*not built yet* belongs to a part that is still in the pending list.
+F1 is the review of a proposed change of the settle rule, which was not taken. J1 came from the
+overhead row at 0.50 V. The table keeps each failing case, how bad it was, what we changed and the
+test or run that now covers it. A cover marked *not built yet* belongs to a part that is still in
+the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -260,3 +261,8 @@ failing case, how bad it was, what we changed and the test or run that now cover
        without either cycle is still to be found.
      - not built yet (the review's cycle-level iteration was run outside the repository; the
        controller bench case of a setpoint move at slow_cold)
+   * - J1
+     - The IP drew 12.32 uW with no load at typ and 0.50 V.
+     - breaks the overhead row
+     - Comparator-clock trip at L = 1 um, clock input buffer a _2.
+     - the overhead bench at 0.45 and 0.50 V

@@ -111,10 +111,10 @@ Cost of each bench
      - 100 s/us at slow_cold with gear (15,100 iterations/us)
      - about 45 min
    * - overhead
-     - 1
+     - 2 (0.45 and 0.50 V)
      - 4.8 us
      - 102 s/us at typ
-     - 8 min
+     - 16 min
    * - level_shift, and its planted fault
      - 3 and 3
      - its own step, 36 replica periods
@@ -135,12 +135,12 @@ whole bench's slow_cold and fast_hot lengths are estimates from the Gray moves t
 Cost of CI
 ----------
 
-All of it is about 800 CPU-minutes by the rates above, 100 minutes on eight cores with perfect
-packing. signoff starts the runs in the order of the specification's rows, so the whole bench's six
-runs, the longest of all, would start only after the regulation runs, about an hour in, and CI would
-end after well over two hours, past its limit of 120 minutes. CI therefore stops each regulation run
-after about a minute, and the regulation rows stay in the pending list with this cost. The other
-runs go to their end.
+All of it is about 810 CPU-minutes by the rates above, about 100 minutes on eight cores with
+perfect packing. signoff starts the runs in the order of the specification's rows, which now stand
+longest run first: the whole bench's six runs start at once, and load_step, startup, the
+regulation runs, overhead and level_shift share the other two cores. CI still stops each regulation
+run after about a minute, and the regulation rows stay in the pending list with this cost. The
+other runs go to their end.
 
 In the CI run of the commit "Use gear after trap stopped the startup bench at slow_cold, ..."
 (``bash .ci/run`` on a fresh clone, gear, with two other runs on the machine for part of the time)

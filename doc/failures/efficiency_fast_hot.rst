@@ -250,3 +250,15 @@ draw is most likely the inverted channels of the 16 um^2 input pair, which are c
 every decision and dumped at reset. With the pair at half the area (W = 4 um) the same copy drew
 1.93 uW there, 1.27 uW less, but the offset would rise by about 1.4 times, which only the mismatch
 samples can judge. That change was not made.
+
+**Landed.** The trip of one device a half at L = 1 um is now in phase_gen, with the clock input
+buffer a _2 (failure note "No-load overhead above 12 uW at 0.50 V"). On that circuit the
+regulation bench at fast_hot and 0.45 V (``signoff sim build/uncapped.toml regulation --corner
+fast_hot --samples 0 --at vset=0.45``, schematic, 1,021 s beside eight other runs) gave 52.74 %, and
+with ``--samples 3`` 51.93, 51.87 and 52.28 % in samples 1, 2 and 3, so the row still misses in two
+samples. To see past the span's spread, copies of the nominal run with a 3 us span at 150 uA
+(outside the repository) gave 51.91 % on this circuit and 50.75 % on the circuit before, with
+130.1 against 133.1 uW in, the same load and vdd within 0.02 mV. The trip came back without the
+stops being dealt with, because "wurmep architecture", section "Simulation", now takes a stop as
+the simulator's failure on one trajectory, to be run again with a shorter step, and changes no
+circuit value to move a trajectory. The comparator's input pair is the next item, as above.

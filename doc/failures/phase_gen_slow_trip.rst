@@ -205,3 +205,13 @@ long device a half) lost the load_step run at typ at 7.3777 us, 2.2 ns after a r
 clk16, a run that had gone to its end in the CI runs before. Since that would fail rows that are
 met, the phase generator was put back as it was (failure note "Efficiency at fast_hot below 52 %").
 Whether the trip made the stops likelier or only moved the runs cannot be told from four stops.
+
+The regulation bench at fast_hot and 0.40 V stopped the same way at 3.87726 us, 2.3 ns after a
+rising edge of clk16, where ph1 starts (``signoff sim build/uncapped.toml regulation --corner
+fast_hot --samples 0 --at vset=0.40`` on the commit "Cut the no-load overhead at its fixed vin-side
+draws, ...", which had the comparator-clock trip at L = 1 um and a DAC string of 10 kohm units). A
+copy of the run's deck with a 0.2 ns limit, outside the repository, ran to its end (vdd_error_mv
+-4.73, ripple 12.7 mV, limit cycle 15.0 mV). The other seventeen runs of that set (regulation at
+nine pairs of corner and setpoint, load_step, startup, driver_timing and overhead) went to their
+ends at 0.25 ns, and so did the same eighteen runs on the commit "Put the DAC string back to 5 kohm
+units and 2 pF, ...".

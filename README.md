@@ -110,42 +110,43 @@ fault was caught (faults PASS). The regulation figures come from runs outside CI
 
 ### Regulation, outside CI
 
-CI stops the regulation runs after about a minute, because with them CI would take well over two hours
-("Run time of the transistor benches"), so their rows stay in `signoff/pending`. These runs went to
-their end with `signoff sim build/uncapped.toml regulation --corner C --samples 0 --at vset=V` (what
-`make typical` runs at typ and 0.45 V), one run a line. The rows marked trap ran before the benches
-moved to gear (the accuracy pair moved charge per cycle by at most 0.06 % between the two), and the
-run at typ and 0.45 V was made before the replica counter of our own flip-flops replaced the kit's
-(0.6 uA less load at typ). The run times are those of a machine shared with CI.
+CI stops the regulation runs after about a minute ("Run time of the transistor benches"), so their
+rows stay in `signoff/pending`. These runs went to their end with `signoff sim build/uncapped.toml
+regulation --corner C --samples 0 --at vset=V` (what `make typical` runs at typ and 0.45 V), one
+run a line, up to nine side by side on the eight cores, on the commit "Put the DAC string back to
+5 kohm units and 2 pF, ..." (the circuit of this commit). The efficiency adds the decap's stored
+energy over the span to the load's power (failure note "The regulation bench's efficiency left out
+the decap").
 
-| Corner, setpoint | Mean error (worst plateau) | Ripple at 200 uA | Efficiency at 150 uA | Limit cycle at 20 uA | Settings, run time |
+| Corner, setpoint | Mean error (worst plateau) | Ripple at 200 uA | Efficiency at 150 uA | Limit cycle at 20 uA | Run time |
 |---|---|---|---|---|---|
-| typ, 0.40 V | +2.43 mV (200 uA), -1.82 mV at 20 uA | 19.1 mV | | 8.3 mV | trap, 432 s |
-| typ, 0.45 V | -2.18 mV (200 uA), -1.16 and +1.43 mV at 20 and 150 uA | 8.5 mV | 63.8 % by the bench's earlier measure; 60.54 % with the present one (below) | 4.3 mV | trap, 1,233 s |
-| typ, 0.50 V | -1.17 mV (100 uA), -0.68 mV at 20 uA | | | 3.3 mV | gear, 897 s |
-| slow_cold, 0.40 V | -1.72 mV (20 uA), -0.47 mV at 200 uA | 21.5 mV | | 5.9 mV | trap, 437 s |
-| slow_cold, 0.45 V | -1.82 mV (200 uA), -1.22 and -1.13 mV at 20 and 150 uA | 4.5 mV | 63.95 % by the earlier measure; 67.42 % with the present one | 3.8 mV | gear, 891 s |
-| slow_cold, 0.50 V | -0.92 mV (100 uA), -0.84 mV at 20 uA | | | 8.1 mV | trap, 744 s |
-| fast_hot, 0.40 V | -1.70 mV (20 uA), -0.32 mV at 200 uA | 12.5 mV | | 6.4 mV | gear, 634 s |
-| fast_hot, 0.45 V | -0.84 mV (150 uA), -0.17 and -0.69 mV at 20 and 200 uA | 9.2 mV | 51.55 % by the earlier measure; 51.53 % with the present one, below the 52 % limit | 4.4 mV | trap, 1,004 s |
-| fast_hot, 0.50 V | -0.78 mV (20 uA), -0.76 mV at 100 uA | | | 2.5 mV | gear, 1,224 s |
+| typ, 0.40 V | -2.30 mV (20 uA), +0.97 mV at 200 uA | 18.7 mV | | 7.9 mV | 327 s |
+| typ, 0.45 V | -2.30 mV (200 uA), -0.81 and -1.27 mV at 20 and 150 uA | 7.2 mV | 60.81 % | 3.8 mV | 900 s |
+| typ, 0.50 V | -1.17 mV (100 uA), -0.68 mV at 20 uA | | | 3.3 mV | 797 s |
+| slow_cold, 0.40 V | -2.28 mV (20 uA), -1.90 mV at 200 uA | 7.3 mV | | 3.5 mV | 338 s |
+| slow_cold, 0.45 V | -1.79 mV (200 uA), -1.22 and -1.14 mV at 20 and 150 uA | 4.5 mV | 67.51 % | 3.8 mV | 731 s |
+| slow_cold, 0.50 V | -0.91 mV (100 uA), -0.79 mV at 20 uA | | | 8.1 mV | 644 s |
+| fast_hot, 0.40 V | -1.70 mV (20 uA), -0.56 mV at 200 uA | 13.0 mV | | 6.4 mV | 450 s |
+| fast_hot, 0.45 V | -0.90 mV (150 uA), +0.15 and -0.45 mV at 20 and 200 uA | 9.0 mV | 52.74 % | 5.0 mV | 1,021 s |
+| fast_hot, 0.50 V | -0.87 mV (100 uA), -0.57 mV at 20 uA | | | 4.1 mV | 971 s |
 
-These nominal runs printed the efficiency without the decap's stored energy (below). The
-efficiency at fast_hot misses the specification's 52 %. A phase generator with a rebuilt
-comparator-clock trip, which is not in this commit, gave 52.59 % there (failure note "Efficiency at
-fast_hot below 52 %"). The lossless 2:1 array would draw 99 uW
-there; the array itself drew 100.2 uW and everything else on vin and vref (drivers, phase generator,
-comparator, ladder, level shifters, replica counter and leakage at 1.32 V and 85 C) 29.2 uW, about 7
-uW over the plan's budget for that corner.
+The nominal run meets the efficiency row at fast_hot, but two of its three mismatch samples do not
+(below). The span of 1 us holds only a few turns of the limit cycle, so where its ends fall moves
+the figure by up to about a point. Copies of the fast_hot run with a 3 us span at 150 uA, outside
+the repository, gave 51.91 % on this circuit (130.1 uW in) and 50.75 % on the one before the
+comparator-clock trip and the clock input buffer changed (133.1 uW in), with the same load and
+nearly the same vdd. On the circuit before, the nominal runs had given 51.53 %, 60.54 % and
+67.42 % at fast_hot, typ and slow_cold, and the phase generator alone drew 15.0 uW at fast_hot and
+150 uA (failure note "Efficiency at fast_hot below 52 %").
 
 ### Regulation with mismatch, outside CI
 
 The three mismatch samples of each regulation row (the kit's local mismatch, seeds 1 to 3) ran to
 their end with `signoff sim build/uncapped.toml regulation --corner C --samples 3 --at
 vset=0.40,0.45,0.50`, one corner a clone of the commit "Add the failure note on the efficiency miss
-at fast_hot" (the circuit of this commit), the three corners side by side with up to 30 runs on the
-eight cores, which took 66 minutes in all; a run took 1,538 to 3,238 s of wall time. The worst
-sample of each row:
+at fast_hot", the three corners side by side with up to 30 runs on the eight cores, which took 66
+minutes in all; a run took 1,538 to 3,238 s of wall time. That circuit had the comparator-clock
+trip and the clock input buffer before this commit's change. The worst sample of each row:
 
 | Row | Limit | typ | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -156,6 +157,11 @@ sample of each row:
 | efficiency | at least 52 % | 60.21 % (sample 2) | 67.34 % (sample 1) | 50.27 % (sample 1), missed in all three samples and the nominal run |
 | efficiency_typ (stretch) | at least 62 % | 60.21 % (sample 2), missed in every sample and the nominal run | | |
 | loop_stability | at most 25 mV | 9.6 mV (0.40 V, sample 1) | 10.3 mV (0.50 V, sample 1) | 9.2 mV (0.40 V, sample 2) |
+
+Three fixed seeds do not bound the comparator's offset spread, so this table does not show the
+mean-Vdd rows holding with mismatch. At fast_hot and 0.45 V some samples beyond these seeds regulate
+more than 15 mV below the setpoint, so vdd_error_450 is missed there, and vdd_error_400 and
+vdd_error_500 are not shown to hold.
 
 Each run's figures, samples 1, 2 and 3 (mean error is the worst plateau's):
 
@@ -182,17 +188,20 @@ fast_hot the array drew 100.2 uW of the 129.4 uW (nominal), and everything else 
 uW, against 89.7 of 109.0 uW at typ. Sample 3 sits above the setpoint at every corner, as a
 comparator offset of the same sample would.
 
-With the rebuilt comparator-clock trip that was tried and not landed, the same command at fast_hot
-and 0.45 V alone gave 52.67, 50.40 and 52.52 % in the three samples (mean errors +9.34, -5.63 and
-+9.08 mV, ripple 11.0, 11.2 and 10.7 mV, limit cycle 5.9, 5.2 and 5.4 mV), so the row would still
-miss in one sample. The failure note "Efficiency at fast_hot below 52 %" says why it was not landed.
+On the circuit of this commit only fast_hot at 0.45 V was run with its samples (`signoff sim
+build/uncapped.toml regulation --corner fast_hot --samples 3 --at vset=0.45`, three side by side
+with up to nine other runs on the machine). Samples 1, 2 and 3 gave 51.93, 51.87 and 52.28 %, so
+the efficiency row still misses in two of them, with mean errors of +1.95, +1.66 and +5.43 mV, ripple
+8.2, 13.9 and 11.1 mV and limit cycles of 5.3, 4.9 and 5.4 mV. An earlier form of the trip, two
+long devices in series each half, had given 52.67, 50.40 and 52.52 % (failure note "Efficiency at
+fast_hot below 52 %").
 
 ### Blocks, outside CI
 
 | Bench | Figure | Corner | Run |
 |---|---|---|---|
-| driver_timing | no ph2 of the swept group shorter than the always-enabled group's by more than 0.002 ns; ph1 up to 0.51 ns short where the enable edge met the latch's closing; an edge up to 3.55 ns after clk16 is taken in its own cycle | slow_cold | `make driver` (signoff sim of `driver_timing`), 39,856 points, 118,386 iterations, 454 s |
-| driver_timing | ph2 at most 4e-6 ns short, ph1 at most 0.014 ns; edges up to 2.15 ns after clk16 taken in their own cycle | fast_hot | the same, 40,360 points, 115,492 iterations, 386 s |
+| driver_timing | no ph2 of the swept group shorter than the always-enabled group's by more than 0.0002 ns; ph1 at most 0.021 ns short; an edge up to 3.55 ns after clk16 is taken in its own cycle | slow_cold | `make driver` (signoff sim of `driver_timing`), 44,179 points, 128,253 iterations, 166 s |
+| driver_timing | ph2 at most 7e-6 ns short, ph1 at most 0.019 ns; edges up to 2.05 ns after clk16 taken in their own cycle | fast_hot | the same, 46,648 points, 135,404 iterations, 268 s |
 | counter | 0 illegal steps from every start state, 16 counts or more; 213 nA at 17.7 MHz | typ | `make counter` (signoff sim of `counter`), 136 s |
 | counter | 0 illegal steps; 20.3 nA at 1.74 MHz | slow_cold | the same, 156 s |
 | counter | 0 illegal steps; 1.19 uA at 94.0 MHz | fast_hot | the same, 140 s |
@@ -200,11 +209,13 @@ miss in one sample. The failure note "Efficiency at fast_hot below 52 %" says wh
 | tile load | 25.6 to 173.8 uA of vdd load; 0.48 V cheaper per replica cycle at activity 0 by 33, 14.9 and 14.6 %; at activity 1, 0.48 V cheaper at typ and slow_cold and 0.42 V cheaper by 8.9 % at fast_hot | all three | `python3 sweeps/tile_load.py --timing` ("Tile load") |
 | every block | each block's shortest bench (level_shift, counter, driver_timing, power_stage, overhead) met its target at seven crossed corners; no-load power 7.3 to 24.6 uW (the specification's 12 uW applies at typ alone; fast_hot itself drew 23.65 uW in a copy of the overhead deck outside the repository) | crossings of process, Vin, temperature and passives | `make crossed` ("Crossed corners") |
 
-The driver timing runs used trap and still had the ungated ph1 inverter that was dropped later (it
-drove nothing). The kit's Liberty gives sg13g2_dfrbpq_1 a clock-to-Q of 0.24 to 0.49 ns at its slow
-corner (1.08 V, 125 C, 1 to 39 fF, clock slew 0.02 to 0.17 ns) and 0.11 to 0.23 ns at its fast
-corner, so the controller's group code reaches the latches with at least 1.9 ns of margin at
-fast_hot and 3.0 ns at slow_cold, before the clock tree.
+The driver timing runs ran on this circuit with the benches' settings, beside up to eight other
+runs. The counter and tile load benches hold none of the blocks changed since they ran, and the
+crossed corners ran on the comparator-clock trip and clock input buffer before this commit's. The
+kit's Liberty gives sg13g2_dfrbpq_1 a clock-to-Q of 0.24 to 0.49 ns at its slow corner (1.08 V,
+125 C, 1 to 39 fF, clock slew 0.02 to 0.17 ns) and 0.11 to 0.23 ns at its fast corner, so the
+controller's group code reaches the latches with at least 1.8 ns of margin at fast_hot and 3.0 ns
+at slow_cold, before the clock tree.
 
 The regulation loop's law was fixed on the cycle-level iteration of the charge balance
 (`wurmep/loop.py`, a model, not the transistors): over the three corners and one or two cycles of
