@@ -54,3 +54,8 @@ Attempts, typ, overhead bench at 0.45 and 0.50 V:
    put the kick's shift of the comparator's threshold at 1.1 to 1.4 mV, where the plan allows 1 mV.
 3. Trip and the _2 clock buffer: 10.85 and 11.78 uW, which meets the row. The figures of the
    committed circuit are in the README.
+
+The bench averages the input power without the decap's share. In a copy of the 0.50 V run that
+also read vdd at the window's ends (outside the repository), vdd rose by 0.48 mV over the 2.5 us,
+and that charge drawn at 2:1 from 1.20 V is 0.12 uW, so the row's 11.78 uW is about 0.12 uW above
+the converter's own no-load draw.
