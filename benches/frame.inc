@@ -68,7 +68,7 @@ xwurmep vin vin_array 0 vdd vref clk16_in refclk_in rst_n_in search_in
 
 .model wurmep_ctrl_model d_cosim simulation="$ROOT/build/rtl/wurmep_ctrl_cosim.so"
 * rshunt lets the operating point converge at slow_cold, where the disabled units float.
-* Every deck that includes this frame also caps its time step at 0.25 ns in its .tran line, and
+* Every deck that includes this frame also caps its time step at 0.2 ns in its .tran line, and
 * the configuration sets xtrtol to 7. Without the cap a long Newton try across a fast edge can run
 * away to NaN with the kit's OSDI models, and ngspice retries from there until the run stops
 * (failure note "Solver stalls where a slow, high-gain trip fires the ph1 chain").

@@ -15,7 +15,7 @@ wurmep load step: 20 to 100 uA in 100 ns at 0.45 V, and the release back to 20 u
 iload vdd 0 pwl(0 20u {step_at} 20u '{step_at} + 100n' 100u {release_at} 100u '{release_at} + 100n' 20u)
 
 .save v(vdd)
-.tran 1n {tstop} 0 0.25n
+.tran 1n {tstop} 0 0.2n
 
 .meas tran step_time param='step_at'
 .meas tran release_time param='release_at'

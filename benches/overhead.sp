@@ -8,7 +8,7 @@ wurmep no-load input power
 .include benches/frame.inc
 
 .save v(vdd) i(vsupply) i(vreference) v(vin) v(vref)
-.tran 1n {tstop} 0 0.25n
+.tran 1n {tstop} 0 0.2n
 
 * the last 2.5 us, once vset and the loop have settled from the start decision
 .meas tran power_in avg par('-v(vin) * i(vsupply) - v(vref) * i(vreference)') from='t0 + 2u' to={tstop}

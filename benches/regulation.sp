@@ -25,7 +25,7 @@ wurmep regulation: mean, ripple, efficiency and limit cycle over load plateaus
 iload vdd 0 pwl(0 20u {light_end} 20u '{light_end} + ramp' {mid_load} {mid_end} {mid_load} '{mid_end} + ramp' {high_load})
 
 .save v(vdd) i(vsupply) i(vreference) v(vin) v(vref)
-.tran 1n {tstop} 0 0.25n
+.tran 1n {tstop} 0 0.2n
 
 .meas tran mean_light avg v(vdd) from='light_end - span' to={light_end}
 .meas tran mean_mid avg v(vdd) from='mid_end - span' to={mid_end}

@@ -9,7 +9,7 @@ wurmep start-up from Vdd = 0 to 0.45 V
 iload vdd 0 20u
 
 .save v(vdd) v(tile_clk)
-.tran 1n {tstop} 0 0.25n
+.tran 1n {tstop} 0 0.2n
 
 .meas tran setpoint param='vset'
 .meas tran reset_release param='100n'

@@ -39,7 +39,7 @@ adrive [moved] [move] bench_drive
 + v(xwurmep.en0) v(xwurmep.en1) v(xwurmep.en2) v(xwurmep.en3) v(xwurmep.en4) v(xwurmep.en5)
 + v(xwurmep.xphase.hold0) v(xwurmep.xphase.hold1) v(xwurmep.xphase.hold2)
 + v(xwurmep.xphase.hold3) v(xwurmep.xphase.hold4) v(xwurmep.xphase.hold5)
-.tran 1n {tstop} 0 0.25n
+.tran 1n {tstop} 0 0.2n
 
 * quoted, or ngspice reports the measure as failed
 .meas tran decap param='1n'
