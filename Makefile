@@ -5,7 +5,7 @@ BUILD := build
 RTL := rtl/wurmep_ctrl_cosim.sv rtl/wurmep_ctrl.sv
 CONFIG := signoff/wurmep.toml
 
-.PHONY: all rtl test check signoff typical whole figures driver counter crossed speed accuracy clean
+.PHONY: all rtl test check signoff typical whole figures driver counter offset crossed speed accuracy clean
 
 all: rtl
 
@@ -55,6 +55,10 @@ driver:
 
 counter:
 	signoff sim $(CONFIG) counter --corner typ,slow_cold,fast_hot
+
+# the sense path's trip point against the setpoint, with 16 mismatch samples a corner
+offset:
+	signoff sim $(CONFIG) comparator_offset --corner typ,slow_cold,fast_hot --samples 16
 
 # Each block's shortest bench once at the crossed corners of sweeps/crossed.toml, one run at a
 # time, each in its own folder under build/signoff/crossed. The level_shift and counter benches

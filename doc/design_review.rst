@@ -7,9 +7,9 @@ plan added three cases. A review of the plan's changes after the first cut added
 C4). A review of the landed first cut, which also ran short block simulations, added D1 to D3 and
 two cases run on the whole top (H1, H2), and a review of the plan's changes after it added E1 to E7.
 F1 is the review of a proposed change of the settle rule, which was not taken. J1 came from the
-overhead row at 0.50 V. The table keeps each failing case, how bad it was, what we changed and the
-test or run that now covers it. A cover marked *not built yet* belongs to a part that is still in
-the pending list.
+overhead row at 0.50 V, and K1 from the comparator's offset with mismatch. The table keeps each
+failing case, how bad it was, what we changed and the test or run that now covers it. A cover marked
+*not built yet* belongs to a part that is still in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -266,3 +266,9 @@ the pending list.
      - breaks the overhead row
      - Comparator-clock trip at L = 1 um, clock input buffer a _2.
      - the overhead bench at 0.45 and 0.50 V
+   * - K1
+     - In 16 mismatch samples at fast_hot the comparator tripped from -13.0 to +8.5 mV off the
+       setpoint (sigma 5.55 mV), against 6 mV at 3 sigma in the plan.
+     - breaks mean Vdd with mismatch
+     - Weak tail switch, latch devices 1/0.5 um, reset devices 0.3/1 um, input pair 7.8 um^2.
+     - ``make offset`` (the sense path, 16 samples a corner); the regulation rows' three samples

@@ -27,25 +27,33 @@ xchp gp vss cap_cmim w=16.3u l=16.3u
 xchm gm vss cap_cmim w=16.3u l=16.3u
 
 * tail switch
-xmtail tail clkb vin vin sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u
+* A weak tail lets the pair's source fall until the pair runs near weak inversion, which raises
+* its gain before the latch and divides the latch's offset. At slow_cold it still decides within
+* 10 ns of clk_cmp.
+xmtail tail clkb vin vin sg13_lv_pmos w=0.3u l=0.5u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
 
 * input pair, body at vin
-* 16 um^2 each, because the offset scales as 1/sqrt(W*L) and 4 um^2 gave about 3.4 mV (1 sigma)
-xminp pp gp tail vin sg13_lv_pmos w=8u l=2u ng=2 ad=1.2p as=2.4p pd=8.6u ps=17.2u
-xminm pm gm tail vin sg13_lv_pmos w=8u l=2u ng=2 ad=1.2p as=2.4p pd=8.6u ps=17.2u
+* 7.8 um^2 each gives about 1.1 mV (1 sigma) of the pair's own. Twice the area takes that to
+* 0.8 mV but costs 1 uW at fast_hot in the channel charge dumped at every reset.
+xminp pp gp tail vin sg13_lv_pmos w=5.6u l=1.4u ng=2 ad=0.84p as=1.68p pd=6.2u ps=12.4u
+xminm pm gm tail vin sg13_lv_pmos w=5.6u l=1.4u ng=2 ad=0.84p as=1.68p pd=6.2u ps=12.4u
 
 * regenerative latch
-* L = 0.5 um for the lower NMOS threshold at ss and 0 C
-xmlpp outp outm pp vin sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
-xmlpm outm outp pm vin sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
-xmlnp outp outm vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
-xmlnm outm outp vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
+* L = 0.5 um for the lower NMOS threshold at ss and 0 C. The PMOS at L = 1 um slowed the latch
+* enough to double the offset of some mismatch samples.
+xmlpp outp outm pp vin sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmlpm outm outp pm vin sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmlnp outp outm vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmlnm outm outp vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 
 * reset to vss while clk is low
-xmrpp pp clkb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.05p as=0.05p pd=0.9u ps=0.9u
-xmrpm pm clkb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.05p as=0.05p pd=0.9u ps=0.9u
-xmrop outp clkb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.05p as=0.05p pd=0.9u ps=0.9u
-xmrom outm clkb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.05p as=0.05p pd=0.9u ps=0.9u
+* Each mV of threshold mismatch here moves the trip by about 0.1 mV at fast_hot, so the minimum
+* device (28 mV, 1 sigma) gave 3.5 mV of offset alone. At 0.3 um^2 (7 mV) it is about 1 mV a pair.
+* pp and pm are released one gate before the tail turns on.
+xmrpp pp clkn vss vss sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
+xmrpm pm clkn vss vss sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
+xmrop outp clkb vss vss sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
+xmrom outm clkb vss vss sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
 
 * output inverters
 * A weak long NMOS puts the trip point well above the common-mode rise of outp
