@@ -15,12 +15,15 @@ Integration settings
 
 Every bench of the whole top uses gear with reltol 2e-3, abstol 1e-10, vntol 1e-5 and KLU
 (``benches/frame.inc``), ``set xtrtol=7`` (``signoff/wurmep.toml``, because ngspice keeps trtol at 1
-once XSPICE devices are in the circuit), and a maximum step of 0.25 ns in its ``.tran`` line. The step
-limit is the fix of the solver stall (failure note "Solver stalls where a slow, high-gain trip fires
-the ph1 chain"). It also sets most of the points: between edges every step is 0.25 ns, so a simulated
-microsecond holds about 4,300 points and 14,000 to 19,000 iterations whatever the tolerances are. A
-looser reltol (5e-3) saved 4 % of the iterations on a 1.5 us slice of the regulation bench at typ, and
-``.options bypass=1`` changed nothing, so both were left out.
+once XSPICE devices are in the circuit), and a maximum step of 0.2 ns in its ``.tran`` line. The
+step limit is the fix of the solver stall (failure note "Solver stalls where a slow, high-gain trip
+fires the ph1 chain"), where 0.25 ns still let about one run in 700 simulated microseconds stop. It
+also sets most of the points, whatever the tolerances are: between edges every step is 0.2 ns, so a
+simulated microsecond holds at least 5,000 points. In the CI run of the commit "Resize the
+comparator for offset, ..." load_step took 5,660 to 5,780 points and 16,800 to 19,400 iterations a
+simulated microsecond at slow_cold and typ. A looser reltol (5e-3) saved 4 % of the iterations on a
+1.5 us slice of the regulation bench at typ, and ``.options bypass=1`` changed nothing, so both were
+left out.
 
 Trap passed the accuracy pair as well (charge per cycle within 0.056 % and mean vdd within
 0.037 mV at all three corners, below) and takes about 15 % fewer iterations on the power stage, but the startup bench at
@@ -158,6 +161,13 @@ fast_hot and activity 1 stopped at 18.13 us after 3,336 s ("Timestep too small",
 CI would have taken about 90 to 100 minutes. The other whole runs took 3,288 and 3,494 s at typ,
 3,767 and 3,705 s at slow_cold and 3,885 s at fast_hot, load_step 1,049, 858 and 1,287 s, startup
 995, 875 and 1,253 s, overhead 508 s and level_shift about 30 s.
+
+In the CI run of the commit "Resize the comparator for offset, ..." (gear with the 0.2 ns step,
+nothing else on the machine) CI took 70 minutes (4,215 s) and the spec check 4,144 s, with every run
+to its end except the capped regulation runs. The whole bench at typ took 7.4 ms an iteration. The
+whole bench's runs took 3,262 and 3,556 s at typ (438,313 and 472,118 iterations), 4,049 and 3,939 s
+at slow_cold and 3,913 and 4,137 s at fast_hot, load_step 984, 852 and 1,179 s, startup 943, 947 and
+1,193 s, overhead 431 and 497 s and level_shift 27 to 30 s.
 
 The 27 regulation runs with their mismatch samples, run outside CI with ``signoff sim`` one corner
 a clone and the three corners side by side, took 66 minutes of the whole machine (a run 1,538 to

@@ -34,13 +34,13 @@ xmtail tail clkb vin vin sg13_lv_pmos w=0.3u l=0.5u ng=1 ad=0.09p as=0.09p pd=1.
 
 * input pair, body at vin
 * 7.8 um^2 each gives about 1.1 mV (1 sigma) of the pair's own. Twice the area takes that to
-* 0.8 mV but costs 1 uW at fast_hot in the channel charge dumped at every reset.
+* 0.8 mV but costs about 1 uW more at fast_hot.
 xminp pp gp tail vin sg13_lv_pmos w=5.6u l=1.4u ng=2 ad=0.84p as=1.68p pd=6.2u ps=12.4u
 xminm pm gm tail vin sg13_lv_pmos w=5.6u l=1.4u ng=2 ad=0.84p as=1.68p pd=6.2u ps=12.4u
 
 * regenerative latch
-* L = 0.5 um for the lower NMOS threshold at ss and 0 C. The PMOS at L = 1 um slowed the latch
-* enough to double the offset of some mismatch samples.
+* L = 0.5 um for the lower NMOS threshold at ss and 0 C. The PMOS at L = 1 um doubled the
+* offset of some mismatch samples.
 xmlpp outp outm pp vin sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 xmlpm outm outp pm vin sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 xmlnp outp outm vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u

@@ -48,3 +48,10 @@ build/uncapped.toml regulation --corner fast_hot --samples 3 --at vset=0.45``) g
 nominal copies of the offset bench that also wrote the comparator's nodes, the decision (clk_cmp
 rising to the output inverter falling) took at most 7.95, 5.31 and 4.84 ns at slow_cold, typ and
 fast_hot, against 5.23 ns at slow_cold before.
+
+**Still open.** At slow_cold and 0.40 V the regulation bench's ripple at 200 uA came out at 22.6 mV
+(nominal, ``signoff sim build/uncapped.toml regulation --corner slow_cold --samples 0 --at
+vset=0.40``), against 11.2 mV for a copy of the same deck with the comparator before. Its last
+microsecond holds a run of ten equal decisions where the comparator before gave at most eight. Each
+decision reached the controller at least 7.8 ns before the clk16 edge that takes it, so none was
+late, and why the loop swings further is not known yet.

@@ -71,3 +71,6 @@ and activity 1 at 8.0447 us, about 13.5 ns after a falling edge. Every bench of 
 the three decks that had stopped at 0.25 ns earlier ran to its end at 0.2 ns. That costs 10 to 13 %
 more iterations than 0.25 ns on 2 us slices. A run that still stops at 0.2 ns will be recorded here
 and its bench will take 0.15 ns, and no circuit value is changed to move a trajectory.
+
+In the CI run of the commit "Resize the comparator for offset, ..." (``bash .ci/run`` on a fresh
+clone, 0.2 ns) all six whole runs, load_step, startup and overhead went to their ends.

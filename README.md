@@ -75,69 +75,60 @@ Up to eight runs shared the machine's eight cores.
 
 ### In CI
 
-`bash .ci/run` on a fresh clone of the commit "Put the phase generator back as it was, ...", with an
-empty HOME and nothing else on the machine, took 94 minutes (5,661 s, the spec check 5,593 s) and
-ended SIGNOFF OPEN: lock PASS, faults PASS, spec OPEN with 6 of 23 rows met (function_tt,
-step_undershoot, step_recovery, startup, overhead, level_shifter) and every other row in
-`signoff/pending`. Its decks are those of the CI run of the commit "Count the decap's stored energy
-in the regulation bench's efficiency, ..." (84 minutes then), and the figures of the six met rows
-came out the same (the other cells of the table were not compared; the run times are that run's).
-One run did not reach its end, as in that run: the whole bench at fast_hot and activity 1 stopped at
-18.13 us, inside its second window, with "Timestep too small" (3.1e-22 s), so function and rank_high
-have no figure there from CI; the figures in that column are from the CI run of the commit "Use gear
-after trap stopped the startup bench at slow_cold, ...", on the same circuit, where that run went to
-its end in 4,833 s. The stop is in the failure note "Solver stalls where a slow, high-gain trip
-fires the ph1 chain" and in `signoff/pending`, where the rows it hit are listed. Every other run
-went to its end, except the regulation runs, which CI stops after about a minute. The commits after
-this one change only documents.
+`bash .ci/run` on a fresh clone of the commit "Resize the comparator for offset, ...", with an empty
+HOME and nothing else on the machine, took 70 minutes (4,215 s, the spec check 4,144 s) and ended
+SIGNOFF OPEN: lock PASS, faults PASS, spec OPEN with 6 of 23 rows met (function_tt, step_undershoot,
+step_recovery, startup, overhead, level_shifter) and every other row in `signoff/pending`. Every run
+went to its end, with the 0.2 ns step, except the regulation runs, which CI stops after about a
+minute. The commits after this one change only comments and documents.
 
 | Row | Limit | typ | slow_cold | fast_hot | Run time of a run |
 |---|---|---|---|---|---|
-| function_tt, function | within 15 mV | -1.03 mV (activity 0), -0.93 mV (activity 1) | no figure: the 0.42 V window was marked at both activities (mean errors -1.66 and -1.81 mV) | +0.31 mV (activity 0); activity 1 stopped at 18.13 us, -0.56 mV in the run before | 3,288 to 3,886 s |
-| rank_low (activity 0) | rank agrees | 0.48 V cheaper by 34 % (1,389 against 2,101 fJ a replica cycle), controller ratio 0.654 against 0.661, rank 1 as expected | no figure (marked window); the controller ranked 0.824 against 0.838 simulated | 0.48 V cheaper by 16 % (242 against 287 fJ), 0.825 against 0.844, rank 1 as expected | |
-| rank_high (activity 1) | rank agrees | 0.48 V first, 0.42 V costs 23 % more (2,825 against 2,294 fJ), 1.254 against 1.232, rank 0 as expected | no figure (marked window); energies only 2.6 % apart, controller ratio 1.25 | stopped at 18.13 us; in the run before, 0.42 V first, 0.48 V costs 9.5 % more (1,005 against 918 fJ), 1.078 against 1.095, rank 0 as expected | |
-| step_undershoot | at most 60 mV | 18.8 mV | 35.3 mV | 15.0 mV | 858 to 1,287 s |
-| step_recovery | at most 3 us | 0.63 us | 1.35 us | 0 us (never left the 15 mV band) | |
-| release (datasheet) | none | +18.8 mV, back within 15 mV in 0.85 us | +25.8 mV, back in 1.51 us | +7.8 mV, never out of the band | |
-| startup | at most 20 us | 3.74 us | 2.16 us | 4.50 us | 875 to 1,253 s |
-| overhead | at most 12 uW | 11.35 uW, mean vdd 0.4501 V | | | 508 s |
-| level_shifter | 0 lost edges | 0 in 17 counts, replica 5.80 MHz, shifters 0.250 uW | 0, 0.366 MHz, 0.067 uW | 0, 48.5 MHz, 1.53 uW | 30 s |
+| function_tt, function | within 15 mV | -0.57 mV (activity 0), -0.95 mV (activity 1) | no figure: the 0.42 V window was marked at both activities (mean errors -1.13 and -1.21 mV) | +0.69 mV (activity 0), -0.96 mV (activity 1) | 3,262 to 4,137 s |
+| rank_low (activity 0) | rank agrees | 0.48 V cheaper by 34 % (1,388 against 2,091 fJ a replica cycle), controller ratio 0.651 against 0.664, rank 1 as expected | no figure (marked window); the controller ranked 0.809 against 0.841 simulated | 0.48 V cheaper by 16 % (242 against 287 fJ), 0.830 against 0.842, rank 1 as expected | |
+| rank_high (activity 1) | rank agrees | 0.48 V first, 0.42 V costs 22 % more (2,812 against 2,296 fJ), 1.251 against 1.225, rank 0 as expected | no figure (marked window); the controller ranked 1.08 against 1.30 simulated | 0.42 V first, 0.48 V costs 9.3 % more (1,003 against 917 fJ), 1.077 against 1.093, rank 0 as expected | |
+| step_undershoot | at most 60 mV | 21.8 mV | 31.0 mV | 16.8 mV | 852 to 1,179 s |
+| step_recovery | at most 3 us | 0.69 us | 1.23 us | 0.63 us | |
+| release (datasheet) | none | +14.7 mV, never out of the 15 mV band | +23.1 mV, back within 15 mV in 1.32 us | +10.5 mV, never out of the band | |
+| startup | at most 20 us | 3.74 us | 2.16 us | 4.47 us | 943 to 1,193 s |
+| overhead | at most 12 uW | 10.28 uW at 0.45 V (mean vdd 0.4506 V), 11.73 uW at 0.50 V (0.5003 V) | | | 431 and 497 s |
+| level_shifter | 0 lost edges | 0 in 17 counts, replica 5.80 MHz, shifters 0.250 uW | 0, 0.366 MHz, 0.067 uW | 0, 48.5 MHz, 1.53 uW | 27 to 30 s |
 
-In every whole run that reached its end the controller's N_clk was within two of the replica edges
-counted in the waveform (the prescaler divides by two), the group code at the drivers was right in
-every clk16 cycle, and only the slow_cold 0.42 V windows were marked. The planted level-shifter
-fault was caught (faults PASS). The regulation figures come from runs outside CI (below).
+In every whole run the controller's N_clk was within two of the replica edges counted in the
+waveform (the prescaler divides by two), the group code at the drivers was right in every clk16
+cycle, and only the slow_cold 0.42 V windows were marked. The planted level-shifter fault was caught
+(faults PASS). The regulation figures come from runs outside CI (below).
 
 ### Regulation, outside CI
 
 CI stops the regulation runs after about a minute ("Run time of the transistor benches"), so their
 rows stay in `signoff/pending`. These runs went to their end with `signoff sim build/uncapped.toml
 regulation --corner C --samples 0 --at vset=V` (what `make typical` runs at typ and 0.45 V), one
-run a line, up to nine side by side on the eight cores, on the commit "Put the DAC string back to
-5 kohm units and 2 pF, ..." (the circuit of this commit). The efficiency adds the decap's stored
+run a line, up to nine side by side on the eight cores, on the commit "Resize the comparator for
+offset, ..." (the circuit of this commit). The efficiency adds the decap's stored
 energy over the span to the load's power (failure note "The regulation bench's efficiency left out
 the decap").
 
 | Corner, setpoint | Mean error (worst plateau) | Ripple at 200 uA | Efficiency at 150 uA | Limit cycle at 20 uA | Run time |
 |---|---|---|---|---|---|
-| typ, 0.40 V | -2.30 mV (20 uA), +0.97 mV at 200 uA | 18.7 mV | | 7.9 mV | 327 s |
-| typ, 0.45 V | -2.30 mV (200 uA), -0.81 and -1.27 mV at 20 and 150 uA | 7.2 mV | 60.81 % | 3.8 mV | 900 s |
-| typ, 0.50 V | -1.17 mV (100 uA), -0.68 mV at 20 uA | | | 3.3 mV | 797 s |
-| slow_cold, 0.40 V | -2.28 mV (20 uA), -1.90 mV at 200 uA | 7.3 mV | | 3.5 mV | 338 s |
-| slow_cold, 0.45 V | -1.79 mV (200 uA), -1.22 and -1.14 mV at 20 and 150 uA | 4.5 mV | 67.51 % | 3.8 mV | 731 s |
-| slow_cold, 0.50 V | -0.91 mV (100 uA), -0.79 mV at 20 uA | | | 8.1 mV | 644 s |
-| fast_hot, 0.40 V | -1.70 mV (20 uA), -0.56 mV at 200 uA | 13.0 mV | | 6.4 mV | 450 s |
-| fast_hot, 0.45 V | -0.90 mV (150 uA), +0.15 and -0.45 mV at 20 and 200 uA | 9.0 mV | 52.74 % | 5.0 mV | 1,021 s |
-| fast_hot, 0.50 V | -0.87 mV (100 uA), -0.57 mV at 20 uA | | | 4.1 mV | 971 s |
+| typ, 0.40 V | +1.46 mV (200 uA), -0.21 mV at 20 uA | 18.8 mV | | 4.4 mV | 678 s |
+| typ, 0.45 V | +2.05 mV (150 uA), -0.47 and -1.88 mV at 20 and 200 uA | 8.5 mV | 61.16 % | 3.4 mV | 1,222 s |
+| typ, 0.50 V | -0.48 mV (20 uA), 0.00 mV at 100 uA | | | 3.5 mV | 997 s |
+| slow_cold, 0.40 V | -1.04 mV (20 uA), +0.39 mV at 200 uA | 22.6 mV | | 2.0 mV | 671 s |
+| slow_cold, 0.45 V | -2.76 mV (150 uA), -0.56 and -1.62 mV at 20 and 200 uA | 4.5 mV | 67.39 % | 3.4 mV | 1,090 s |
+| slow_cold, 0.50 V | -0.91 mV (20 uA), -0.44 mV at 100 uA | | | 7.5 mV | 880 s |
+| fast_hot, 0.40 V | -0.86 mV (200 uA), -0.47 mV at 20 uA | 12.6 mV | | 3.1 mV | 800 s |
+| fast_hot, 0.45 V | -0.82 mV (150 uA), +0.77 and -0.26 mV at 20 and 200 uA | 8.8 mV | 51.86 % | 5.0 mV | 1,496 s |
+| fast_hot, 0.50 V | -0.57 mV (100 uA), -0.17 mV at 20 uA | | | 2.7 mV | 866 s |
 
-The nominal run meets the efficiency row at fast_hot, but two of its three mismatch samples do not
-(below). The span of 1 us holds only a few turns of the limit cycle, so where its ends fall moves
-the figure by up to about a point. Copies of the fast_hot run with a 3 us span at 150 uA, outside
-the repository, gave 51.91 % on this circuit (130.1 uW in) and 50.75 % on the one before the
-comparator-clock trip and the clock input buffer changed (133.1 uW in), with the same load and
-nearly the same vdd. On the circuit before, the nominal runs had given 51.53 %, 60.54 % and
-67.42 % at fast_hot, typ and slow_cold, and the phase generator alone drew 15.0 uW at fast_hot and
-150 uA (failure note "Efficiency at fast_hot below 52 %").
+At fast_hot the nominal run gives 51.86 % and its three mismatch samples 52.01, 51.81 and 52.92 %
+(below), so the efficiency row still misses there. The span of 1 us holds only a few turns of the
+limit cycle, so where its ends fall moves the figure by up to about a point. Copies of the fast_hot
+run with a 3 us span at 150 uA, outside the repository, gave 51.91 % on the circuit before this
+commit's comparator (130.1 uW in). At slow_cold and 0.40 V the ripple at 200 uA is 22.6 mV, inside
+the 25 mV limit, against 11.2 mV for a copy of the same deck with the comparator before this
+commit's (outside the repository). Its last microsecond holds a run of ten equal decisions, so two
+coarse steps, where the comparator before gave at most eight, and why is not known yet.
 
 ### Regulation with mismatch, outside CI
 
@@ -146,7 +137,7 @@ their end with `signoff sim build/uncapped.toml regulation --corner C --samples 
 vset=0.40,0.45,0.50`, one corner a clone of the commit "Add the failure note on the efficiency miss
 at fast_hot", the three corners side by side with up to 30 runs on the eight cores, which took 66
 minutes in all; a run took 1,538 to 3,238 s of wall time. That circuit had the comparator-clock
-trip and the clock input buffer before this commit's change. The worst sample of each row:
+trip, the clock input buffer and the comparator before their changes. The worst sample of each row:
 
 | Row | Limit | typ | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -158,10 +149,12 @@ trip and the clock input buffer before this commit's change. The worst sample of
 | efficiency_typ (stretch) | at least 62 % | 60.21 % (sample 2), missed in every sample and the nominal run | | |
 | loop_stability | at most 25 mV | 9.6 mV (0.40 V, sample 1) | 10.3 mV (0.50 V, sample 1) | 9.2 mV (0.40 V, sample 2) |
 
-Three fixed seeds do not bound the comparator's offset spread, so this table does not show the
-mean-Vdd rows holding with mismatch. At fast_hot and 0.45 V some samples beyond these seeds regulate
-more than 15 mV below the setpoint, so vdd_error_450 is missed there, and vdd_error_400 and
-vdd_error_500 are not shown to hold.
+Three fixed seeds do not bound the comparator's offset spread, so this table does not show the mean-
+Vdd rows holding with mismatch. On that circuit 16 samples of the sense path at fast_hot put the
+comparator's trip from -13.0 to +8.5 mV off the setpoint, and samples beyond these seeds regulated
+more than 15 mV below it. The comparator of this commit spreads with a sigma of 1.27, 1.14 and 1.99
+mV at typ, slow_cold and fast_hot, worst -3.0, -3.0 and +3.5 mV in 16 samples a corner (`make
+offset`, below).
 
 Each run's figures, samples 1, 2 and 3 (mean error is the worst plateau's):
 
@@ -190,16 +183,17 @@ comparator offset of the same sample would.
 
 On the circuit of this commit only fast_hot at 0.45 V was run with its samples (`signoff sim
 build/uncapped.toml regulation --corner fast_hot --samples 3 --at vset=0.45`, three side by side
-with up to nine other runs on the machine). Samples 1, 2 and 3 gave 51.93, 51.87 and 52.28 %, so
-the efficiency row still misses in two of them, with mean errors of +1.95, +1.66 and +5.43 mV, ripple
-8.2, 13.9 and 11.1 mV and limit cycles of 5.3, 4.9 and 5.4 mV. An earlier form of the trip, two
-long devices in series each half, had given 52.67, 50.40 and 52.52 % (failure note "Efficiency at
-fast_hot below 52 %").
+with up to six other runs on the machine). Samples 1, 2 and 3 gave 52.01, 51.81 and 52.92 %, so the
+efficiency row still misses in one of them, with mean errors of +3.46, -0.95 and +4.29 mV, ripple
+8.99, 8.66 and 8.78 mV and limit cycles of 4.77, 4.96 and 4.51 mV.
 
 ### Blocks, outside CI
 
 | Bench | Figure | Corner | Run |
 |---|---|---|---|
+| comparator_offset | trip against the setpoint at code 10, DAC error included, 16 mismatch samples: sigma 1.27 mV, -3.0 to +1.0 mV; comparator 2.43 to 2.49 uW | typ | `make offset` (signoff sim of `comparator_offset`) |
+| comparator_offset | sigma 1.14 mV, -3.0 to +1.0 mV; 1.47 to 1.49 uW | slow_cold | the same |
+| comparator_offset | sigma 1.99 mV, -3.0 to +3.5 mV; 3.91 to 3.97 uW | fast_hot | the same |
 | driver_timing | no ph2 of the swept group shorter than the always-enabled group's by more than 0.0002 ns; ph1 at most 0.021 ns short; an edge up to 3.55 ns after clk16 is taken in its own cycle | slow_cold | `make driver` (signoff sim of `driver_timing`), 44,179 points, 128,253 iterations, 166 s |
 | driver_timing | ph2 at most 7e-6 ns short, ph1 at most 0.019 ns; edges up to 2.05 ns after clk16 taken in their own cycle | fast_hot | the same, 46,648 points, 135,404 iterations, 268 s |
 | counter | 0 illegal steps from every start state, 16 counts or more; 213 nA at 17.7 MHz | typ | `make counter` (signoff sim of `counter`), 136 s |
@@ -209,9 +203,11 @@ fast_hot below 52 %").
 | tile load | 25.6 to 173.8 uA of vdd load; 0.48 V cheaper per replica cycle at activity 0 by 33, 14.9 and 14.6 %; at activity 1, 0.48 V cheaper at typ and slow_cold and 0.42 V cheaper by 8.9 % at fast_hot | all three | `python3 sweeps/tile_load.py --timing` ("Tile load") |
 | every block | each block's shortest bench (level_shift, counter, driver_timing, power_stage, overhead) met its target at seven crossed corners; no-load power 7.3 to 24.6 uW (the specification's 12 uW applies at typ alone; fast_hot itself drew 23.65 uW in a copy of the overhead deck outside the repository) | crossings of process, Vin, temperature and passives | `make crossed` ("Crossed corners") |
 
-The driver timing runs ran on this circuit with the benches' settings, beside up to eight other
-runs. The counter and tile load benches hold none of the blocks changed since they ran, and the
-crossed corners ran on the comparator-clock trip and clock input buffer before this commit's. The
+The driver timing runs ran with the benches' settings, beside up to eight other runs, on the commit
+"Put the DAC string back to 5 kohm units and 2 pF, ...", whose blocks in that bench are those of
+this commit. The counter and tile load benches hold none of the blocks changed since they ran, and
+the crossed corners ran on the comparator-clock trip, the clock input buffer and the comparator
+before their changes. The
 kit's Liberty gives sg13g2_dfrbpq_1 a clock-to-Q of 0.24 to 0.49 ns at its slow corner (1.08 V,
 125 C, 1 to 39 fF, clock slew 0.02 to 0.17 ns) and 0.11 to 0.23 ns at its fast corner, so the
 controller's group code reaches the latches with at least 1.8 ns of margin at fast_hot and 3.0 ns
@@ -238,6 +234,7 @@ SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is
 | `make test` | the pytest suite alone |
 | `make figures` | every transistor bench at the typical corner |
 | `make driver`, `make counter` | the group enable retiming at slow_cold and fast_hot, and the replica counter from every state at every corner; no row names these benches, so CI does not run them |
+| `make offset` | the comparator's trip against the DAC's setpoint with 16 mismatch samples at each corner, 48 runs of about 2.3 CPU-minutes; no row names this bench, so CI does not run it |
 | `make crossed` | each block's shortest bench once at the crossed corners of `sweeps/crossed.toml`, outside CI ("Crossed corners"), about three hours of one core run by run |
 | `make speed`, `make accuracy` | the cost of a 1 us slice of the whole bench with the first cut's and the current integration settings, and the power stage against a tight reference (`CORNERS=typ` for one corner) |
 | `python3 sweeps/tile_load.py --timing` | the tile pipeline's load, replica frequency and timing at every corner ("Tile load") |
