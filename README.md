@@ -149,12 +149,12 @@ trip, the clock input buffer and the comparator before their changes. The worst 
 | efficiency_typ (stretch) | at least 62 % | 60.21 % (sample 2), missed in every sample and the nominal run | | |
 | loop_stability | at most 25 mV | 9.6 mV (0.40 V, sample 1) | 10.3 mV (0.50 V, sample 1) | 9.2 mV (0.40 V, sample 2) |
 
-Three fixed seeds do not bound the comparator's offset spread, so this table does not show the mean-
-Vdd rows holding with mismatch. On that circuit 16 samples of the sense path at fast_hot put the
-comparator's trip from -13.0 to +8.5 mV off the setpoint, and samples beyond these seeds regulated
-more than 15 mV below it. The comparator of this commit spreads with a sigma of 1.27, 1.14 and 1.99
-mV at typ, slow_cold and fast_hot, worst -3.0, -3.0 and +3.5 mV in 16 samples a corner (`make
-offset`, below).
+Three fixed seeds do not bound the comparator's offset spread, so this table does not show the
+mean-Vdd rows holding with mismatch. On that circuit 16 samples of the sense path at fast_hot put
+the comparator's trip from -13.0 to +8.5 mV off the setpoint, and samples beyond these seeds
+regulated more than 15 mV below it. The comparator of this commit spreads with a sigma of 1.27, 1.14
+and 1.99 mV at typ, slow_cold and fast_hot, worst -3.0, -3.0 and +3.5 mV in 16 samples a corner
+(`make offset`, below).
 
 Each run's figures, samples 1, 2 and 3 (mean error is the worst plateau's):
 
