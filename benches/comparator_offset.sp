@@ -26,7 +26,7 @@ vramp ramp_src 0 pwl(0 '{vtarget - span}' {t0} '{vtarget - span}' 't0 + tramp' '
 rramp ramp_src vdd 0.2
 
 * comparator clock: high for 16 ns late in each clk16 cycle, as phase_gen's timer gives it,
-* through a kit buffer as strong as phase_gen's output inverter
+* through a kit buffer
 vclock clk_src 0 pulse(0 {vdd} 40n 0.3n 0.3n 16n {tcycle})
 rclock clk_src clk_in 100
 xclkbuf clk_cmp clk_in vin 0 sg13g2_buf_1

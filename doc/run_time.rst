@@ -129,11 +129,12 @@ Cost of each bench
      - 137 s/us at typ (16,660 iterations/us, 408,104 in all, 3,350 s a run)
      - about 380 min, the slow_cold runs about 75 min each
 
-The measured rates come from whole runs of each bench, or of one setpoint of it, with ``signoff sim``
-on this circuit (schematic, nominal), with five to eight runs on the eight cores and trap, before the
-benches moved to gear (a few per cent more iterations, up to 18 % at fast_hot in the first cut's 4 us
-runs). The rates at the corners not listed are taken as those of the nearest measured bench, and the
-whole bench's slow_cold and fast_hot lengths are estimates from the Gray moves there.
+The measured rates come from whole runs of each bench, or of one setpoint of it, with ``signoff
+sim`` on an earlier circuit (schematic, nominal), with five to eight runs on the eight cores and
+trap, before the benches moved to gear (a few per cent more iterations, up to 18 % at fast_hot in
+the first cut's 4 us runs) and to the 0.2 ns step, whose times are in the CI run under "Cost of CI".
+The rates at the corners not listed are taken as those of the nearest measured bench, and the whole
+bench's slow_cold and fast_hot lengths are estimates from the Gray moves there.
 
 Cost of CI
 ----------
