@@ -256,11 +256,13 @@ failing case, how bad it was, what we changed and the test or run that now cover
        with coarse steps, whose time-out windows are off by up to 6.3 % in E_tot per N_clk and
        would then rank unmarked.
      - a wrong rank inside the 5 % band; the settling budget is 0.5 %
-     - Not taken. The present rule stays, so the slow_cold whole bench keeps its marked windows
-       (failure note "The whole bench's 0.42 V windows were marked at slow_cold"). A loop law
-       without either cycle is still to be found.
-     - not built yet (the review's cycle-level iteration was run outside the repository; the
-       controller bench case of a setpoint move at slow_cold)
+     - Not taken as proposed. The loop law was changed instead, so that the tile's forced cycle
+       takes coarse steps up only and no setpoint move leaves a cycle with coarse steps, and the
+       quiet count restarts only at a coarse step against the direction of the one before it
+       (failure note "The whole bench's 0.42 V windows were marked at slow_cold").
+     - ``tests/test_loop.py`` (the F1 cycle of the landed law, setpoint moves and the tile at three
+       corners with one and two cycles of delay, the RTL against the iteration); not built yet:
+       the controller bench case of a setpoint move at slow_cold
    * - J1
      - The IP drew 12.32 uW with no load at typ and 0.50 V.
      - breaks the overhead row

@@ -3,7 +3,8 @@
 // Controller of the wurmep converter, clocked by clk16 in the vin domain.
 // Every cycle it takes the comparator's decision d and enables N = N_int + d units
 // as a binary code over six groups of 1, 1, 2, 4, 8 and 16 units, where N_int
-// follows the load in quarter units and starts under a ceiling when vdd starts low.
+// follows the load in quarter units, half units in long runs up and up to three
+// quarters in long runs down, and starts under a ceiling when vdd starts low.
 // After each settled setpoint change it measures a window of 8 REFCLK periods,
 // summing the enabled units (S) and counting replica cycles (N_clk), and ranks
 // setpoints by E_tot = S * (Vin - 2 Vdd) * Vin per cycle without dividing.
@@ -31,7 +32,10 @@ module wurmep_ctrl #(
   localparam int MaxCode = 20;
   localparam int Units = 32;
   localparam int Quarters = 4 * Units;
-  localparam int CoarseRun = 8;
+  localparam int CoarseRun = 6;
+  localparam int DescentRun = 6;
+  localparam int DescentLimit = 3;
+  localparam int RunLimit = (CoarseRun > DescentRun) ? CoarseRun : DescentRun;
   localparam int SettleWait = 2;
   localparam int SettleTimeout = 8;
   localparam int WindowPeriods = 8;
@@ -116,9 +120,16 @@ module wurmep_ctrl #(
   logic [5:0] units;
   logic       coarse;
 
-  wire [3:0] run_next = (up == last_up) ? ((run == 4'(CoarseRun)) ? run : run + 4'd1) : 4'd1;
-  wire       coarse_next = run_next >= 4'(CoarseRun);
-  wire [7:0] step = coarse_next ? 8'd2 : 8'd1;
+  wire [3:0] run_next = (up == last_up) ? ((run == 4'(RunLimit)) ? run : run + 4'd1) : 4'd1;
+
+  // Long runs of -1 take an eighth of N_int a decision, from one to three quarters, so a
+  // release sheds a large N_int fast while a small one, as under the tile, steps finely.
+  wire [4:0] eighth = n_int[7:3];
+  wire [7:0] descent = (eighth > 5'(DescentLimit)) ? 8'(DescentLimit)
+                     : (eighth == 5'd0) ? 8'd1 : {3'd0, eighth};
+  wire [7:0] step = up ? ((run_next >= 4'(CoarseRun)) ? 8'd2 : 8'd1)
+                       : ((run_next >= 4'(DescentRun)) ? descent : 8'd1);
+  wire       coarse_next = step > 8'd1;
   wire [8:0] raised = {1'b0, n_int} + {1'b0, step};
   wire [8:0] limit = ceiling_on ? 9'(StartCeiling) : 9'(Quarters);
   wire [7:0] n_int_next = up ? ((raised > limit) ? limit[7:0] : raised[7:0])
@@ -148,22 +159,29 @@ module wurmep_ctrl #(
     if (!reset_n) group <= '0;
     else group <= (units_next == 6'(Units)) ? '1 : {units_next[4:0], 1'b0};
 
-  // settling: four reversals, then sixteen cycles without a coarse step
+  // settling: four reversals, then sixteen cycles without a coarse step against the last one
+  // The tile's forced cycle at slow_cold takes coarse steps up every replica cycle but sheds
+  // N_int mostly in fine steps, while a self-sustained cycle needs coarse steps both ways.
   logic [2:0] reversals;
   logic [4:0] quiet;
+  logic       coarse_up;
   logic       settle_clear;
   wire        settled = (reversals == 3'd4) && (quiet == 5'd16);
   always_ff @(posedge clk16 or negedge reset_n)
     if (!reset_n) begin
       reversals <= '0;
       quiet     <= '0;
-    end else if (settle_clear) begin
-      reversals <= '0;
-      quiet     <= '0;
+      coarse_up <= 1'b1;
     end else begin
-      if (run_next == 4'd1 && reversals != 3'd4) reversals <= reversals + 3'd1;
-      if (coarse_next) quiet <= '0;
-      else if (reversals == 3'd4 && quiet != 5'd16) quiet <= quiet + 5'd1;
+      if (coarse_next) coarse_up <= up;
+      if (settle_clear) begin
+        reversals <= '0;
+        quiet     <= '0;
+      end else begin
+        if (run_next == 4'd1 && reversals != 3'd4) reversals <= reversals + 3'd1;
+        if (coarse_next && up != coarse_up) quiet <= '0;
+        else if (reversals == 3'd4 && quiet != 5'd16) quiet <= quiet + 5'd1;
+      end
     end
 
   // setpoint and soft start

@@ -1,46 +1,84 @@
 The whole bench's 0.42 V windows were marked at slow_cold
 =========================================================
 
-**Seen in** the CI run of the commit that moved the benches to gear (schematic, nominal): at
-slow_cold the 0.42 V window was marked at both activities, so the whole bench gave no figure there
-and function, rank_low and rank_high missed at that corner. The mean errors in the windows were
--1.66 and -1.81 mV, and at activity 0 the controller ranked as the simulation did (0.824 against
-0.838). At typ and fast_hot no window was marked.
+**Seen in** the CI run of the commit that moved the benches to gear (schematic, nominal), and in
+every CI run since up to the commit "Resize the comparator for offset, ...": at slow_cold the
+0.42 V window opened only at the settle time-out at both activities and was marked, so the whole
+bench gave no figure there and function, rank_low and rank_high missed at that corner.
 
-**What the run shows.** The window opened 11.4 us into the run at activity 0, and about 10 us after
-the code moved at activity 1, which is the settle time-out of eight REFCLK periods, so it was marked
-as opened by the time-out. Inside it vdd swung by about 20 mV at the replica's 0.64 MHz (0.4145 V
-at each rising edge of tile_clk, 0.4252 V at each falling edge), because the tile's clock grid,
-67 pF at slow_cold, moves vdd by about 10 mV at every edge. The loop then most likely runs eight
-equal decisions after most edges, so the settle rule (four reversals, then sixteen cycles without a
-coarse step) never held; this was not traced decision by decision. The window held 6 replica cycles
-at activity 0, so the ranking there rests on very few counts as well.
+**Cause.** At slow_cold the replica runs at about 0.64 MHz at 0.42 V, and each edge of the tile's
+clock grid (67 pF) pulls vdd down by 10 to 16 mV once a replica cycle. In the CI waveform N climbed
+from 1 to 4 units after each edge and then rested at 0 for about 13 cycles. Both runs of equal
+decisions were longer than eight, so the half-unit step fired in every replica cycle and the
+settle rule (four reversals, then sixteen cycles without a coarse step) never held. The same law
+had a second fault (review case F1): after a move from 0.41 to 0.45 V at slow_cold and 30 uA it
+could fall into a self-sustained cycle of 14 decisions each way with coarse steps in both halves.
+A rule that simply stopped marking time-out windows would have let that cycle rank unmarked.
 
-**The decisions in the window.** Read from the waveform of the CI run at activity 0 (enables and
-vdd once a clk16 cycle), the loop is in a cycle forced by the tile. vdd falls from 0.421 to
-0.405 V within four clk16 cycles after each grid edge, N climbs from 1 to 4 units in quarter steps,
-vdd comes back over the setpoint after about 12 cycles and rises to 0.426 V, and N then rests at 0
-for about 13 cycles until the next edge, 25 cycles (one replica cycle) later. Both runs of equal
-decisions are longer than eight, so there are coarse steps in every replica cycle and the sixteen
-quiet cycles never come.
+We reproduced both in the cycle-level iteration (``wurmep/loop.py``), which now carries the RTL's
+law and settle counters exactly and a tile load (the tile's static current, the rest of its charge
+from "Tile pipeline load" as a 30 ns pulse once a replica cycle, and its capacitance beside the
+decap). Under the slow_cold tile the runs were 12 to 15 decisions and every window opened at the
+time-out. F1 appeared with two cycles of delay, not with one. The two cycles gave the same runs and
+the same climb of N_int, so no rule that sees only decisions and coarse steps could tell them apart.
 
-**A rule change that was reviewed and not taken.** We tried marking a window that opens at the
-time-out only when the comparator has not yet reversed four times since the setpoint change, so
-that a loop that regulates under a periodic load opens its window unmarked. The change was
-reviewed as a change of the plan. The review ported the regulation law, the settle counters and the
-window logic to a cycle-level iteration (one cycle of delay, a simple plant, outside the
-repository; with two cycles of delay it gave limit cycles far larger than the transistor runs,
-so only one was used) and showed a case that it breaks: at slow_cold, 30 uA and a search trial from 0.41 to
-0.45 V, the loop falls into a self-sustained cycle of 14 up and 14 down decisions with coarse steps
-in both halves, whose windows open at the time-out with E_tot per N_clk off by up to 6.3 %, which
-the present rule marks and the changed one would not. Neither more reversals nor a quiet count
-taken over the replica period separates that cycle from the tile's, and two changes of the loop
-law that removed it cost 4 to 10 mV of mean error under the slow tile in the same iteration. The
-same iteration settled the present rule only in part of the cases even with a grid of 20 pF (dips
-of 5 to 7 mV), so a smaller grid alone is no sure fix either. The RTL was left as it was.
+**Fix.** The law was changed so that the two cycles differ. A run of six +1 decisions moves N_int
+half a unit a decision. A run of six -1 decisions takes an eighth of N_int a decision, at least one
+and at most three quarters. Under the tile N_int mostly stays below 4 units, where the descent is a
+quarter step, so the forced cycle takes its coarse steps upward only, while a self-sustained cycle
+needs them both ways. The quiet count of the settle rule now restarts only at a coarse step against
+the direction of the one before it. In the iteration, worst over typ, slow_cold and fast_hot with
+one and two cycles of delay:
 
-**Fix.** Not made yet. What is needed is a loop law that leaves neither the tile's forced cycle nor
-a self-sustained one with coarse steps in every run, checked at slow_cold after setpoint moves in
-both directions, or a settle rule that tells the two apart. The rows stay in ``signoff/pending``
-until then, and a tile that takes this much charge in one edge at a slow replica clock will see its
-low setpoints marked by the search.
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Law before
+     - This law
+   * - setpoint moves (1 to 8 codes both ways, 20 to 200 uA) still cycling after 20 us, of 192
+     - 1 (F1)
+     - 0
+   * - tile cases whose window opened at the time-out, of 48
+     - 8
+     - 0
+   * - mean error under the tile at 0.42 / 0.48 V
+     - 2.79 / 1.22 mV
+     - 1.30 / 0.79 mV
+   * - load step 20 to 100 uA, undershoot / recovery
+     - 35.9 mV / 1.34 us
+     - 34.3 mV / 1.28 us
+   * - release 200 to 20 uA, overshoot / recovery
+     - 67.6 mV / 4.36 us
+     - 64.8 mV / 3.74 us
+
+The ripple at 200 uA was the same, and the longest run of -1 decisions there is 5, so the descent
+never fires in that limit cycle. ``tests/test_loop.py`` holds these cases and checks the RTL against
+the iteration's law over 906 decisions (``tests/law_tb.sv``).
+
+On transistors (``signoff sim signoff/wurmep.toml whole --corner slow_cold --at activity=A``, a copy
+of this commit's tree, schematic, nominal) both windows opened unmarked. The mean errors were -1.06
+and -1.48 mV at activities 0 and 1, and the controller ranked 0.821 and 1.115 against 0.868 and
+1.129 simulated (with the whole-cycle energy of the failure note "The whole bench's energy per
+cycle took a partial replica cycle"). The regulation runs at every corner and setpoint are in the
+README.
+
+**Laws tried,** with the iteration's worst figures (cycles after moves, marked tile windows, tile
+error at 0.42 / 0.48 V in mV, release overshoot in mV):
+
+- coarse quarters of a run taken back at the reversal: 0, 7, 3.68 / 1.22, 67.6
+- half of them taken back: 0, 7, 3.26 / 0.79, 67.6
+- coarse after 10 or 12 equal decisions: 0, 6 or 0, 3.18 or 3.89 / 1.22, 70.3 or 72.8
+- coarse after 16 with a growing proportional term: 0, 0, 4.95 to 5.67 / 1.22 to 1.36, 52.5 to 58.1
+- a whole unit a decision after six -1: 15, 15, 4.59 / 8.21, 59.3
+- half or three quarters of a unit after six or eight +1, quarter steps down: 0, 1, 1.25 to 4.21 /
+  1.22, 78.5
+- an eighth of N_int after six -1 without a limit: 4, 0, 1.30 / 1.22, 64.8
+- an eighth after six -1, at most three quarters (taken): 0, 0, 1.30 / 0.79, 64.8
+- the law taken with the settle rule before: 0, 1, 1.07 / 0.79, 64.8
+
+**Still open.** The release misses the plan's aim of 40 mV and 2 us in the iteration (49 to 65 mV,
+2.7 to 3.7 us). With three cycles of delay, outside the loop's design, the law falls into a cycle
+with coarse steps upward only at 20 and 30 uA, in which the settle rule holds. Both are expected
+failures in ``tests/test_loop.py``. With a 10 ns tile pulse instead of 30 ns the iteration's worst
+mean error at 0.42 V is 2.21 mV, over the rank budget's 2 mV.
