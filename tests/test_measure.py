@@ -73,13 +73,40 @@ def test_energy_per_cycle_removes_decap_term():
     vdd = 0.45 + 0.01 * time / 8e-6
     clock = 0.45 * ((time * 10e6) % 1 < 0.5)
     energy = measure.energy_per_cycle(time, vin, current, vdd, clock, 0, 8e-6, 1e-9, 0.225)
-    drawn = 1.2 * 75e-6 * 8e-6
-    gained = 1e-9 * 0.01
-    cycles = 79
-    assert energy == pytest.approx((drawn - 0.6 * gained) / cycles, rel=1e-3)
+    # 100 ns a cycle, and the decap gains 0.01 V over 80 cycles
+    drawn = 1.2 * 75e-6 * 100e-9
+    gained = 1e-9 * 0.01 / 80
+    assert energy == pytest.approx(drawn - 0.6 * gained, rel=1e-3)
     # a falling vdd adds the decap's charge back
     falling = measure.energy_per_cycle(time, vin, current, vdd[::-1], clock, 0, 8e-6, 1e-9, 0.225)
     assert falling > energy
+
+
+def pulsed_tile(periods, pulse_charge):
+    # one current pulse of 20 ns after every rising edge of a 1 us replica clock
+    time = np.linspace(0, periods * 1e-6, periods * 2000 + 1)
+    phase = (time * 1e6) % 1
+    clock = 0.42 * (phase < 0.5)
+    current = np.where((phase > 0.01) & (phase < 0.03), pulse_charge / 20e-9, 0.0)
+    return time, clock, current
+
+
+@pytest.mark.parametrize("start, stop", [(0.3e-6, 6.005e-6), (1.005e-6, 7.5e-6), (0.1e-6, 7.9e-6)])
+def test_energy_per_cycle_takes_whole_cycles(start, stop):
+    # a short window that ends mid-cycle, as at slow_cold and 0.42 V
+    time, clock, current = pulsed_tile(9, 30e-12)
+    vin = np.full_like(time, 1.08)
+    vdd = np.full_like(time, 0.42)
+    energy = measure.energy_per_cycle(time, vin, current, vdd, clock, start, stop, 1e-9, 0.21)
+    assert energy == pytest.approx(1.08 * 30e-12, rel=2e-3)
+
+
+def test_energy_per_cycle_needs_a_whole_cycle():
+    time, clock, current = pulsed_tile(3, 30e-12)
+    vin = np.full_like(time, 1.08)
+    vdd = np.full_like(time, 0.42)
+    with pytest.raises(MeasureError):
+        measure.energy_per_cycle(time, vin, current, vdd, clock, 0.3e-6, 1.2e-6, 1e-9, 0.21)
 
 
 @pytest.mark.parametrize(

@@ -219,13 +219,17 @@ def energy_per_cycle(time, vin, array_current, vdd, tile_clk, start, stop, decap
     times the charge that the decap gained, because the array delivers twice
     the charge it draws.
     """
-    drawn = integral(time, vin * array_current, start, stop)
-    gained = decap * (np.interp(stop, time, vdd) - np.interp(start, time, vdd))
-    supply = np.interp(start, time, vin) / 2 + np.interp(stop, time, vin) / 2
-    cycles = len(rising_edges(time, tile_clk, threshold, start, stop))
-    if cycles == 0:
-        raise MeasureError("no replica cycle in the window")
-    return (drawn - supply / 2 * gained) / cycles
+    # Whole replica cycles only, from the first rising edge in the window to the last. A
+    # window of six cycles at slow_cold and 0.42 V ends mid-cycle, and an edge count over the
+    # window's own span was off by one of six.
+    edges = rising_edges(time, tile_clk, threshold, start, stop)
+    if len(edges) < 2:
+        raise MeasureError(f"{len(edges)} replica edges in the window, no whole cycle")
+    first, last = edges[0], edges[-1]
+    drawn = integral(time, vin * array_current, first, last)
+    gained = decap * (np.interp(last, time, vdd) - np.interp(first, time, vdd))
+    supply = np.interp(first, time, vin) / 2 + np.interp(last, time, vin) / 2
+    return (drawn - supply / 2 * gained) / (len(edges) - 1)
 
 
 def rank_ok(energy_first, energy_second, rank, ranked, band=0.05):
