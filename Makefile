@@ -27,24 +27,16 @@ signoff: rtl
 
 check: test signoff
 
-# The configuration without CI's cap on the regulation runs (signoff/wurmep.toml says why)
-UNCAPPED := $(BUILD)/uncapped.toml
-
-$(UNCAPPED): $(CONFIG)
-	mkdir -p $(BUILD)
-	sed 's/^minutes = 0.34$$/minutes = 60/' $< > $@
-	grep -q '^minutes = 60$$' $@
-
 # a newcomer's first run: regulation at 0.45 V and the typical corner
-typical: rtl $(UNCAPPED)
-	signoff sim $(UNCAPPED) regulation --corner typ --samples 0 --at vset=0.45
+typical: rtl
+	signoff sim $(CONFIG) regulation --corner typ --samples 0 --at vset=0.45
 
 # the whole circuit with the tile pipeline at the typical corner, both activities
 whole: rtl
 	signoff sim $(CONFIG) whole --corner typ
 
-figures: rtl $(UNCAPPED)
-	signoff sim $(UNCAPPED) regulation --corner typ --samples 0 --at vset=0.40,0.45,0.50
+figures: rtl
+	signoff sim $(CONFIG) regulation --corner typ --samples 0 --at vset=0.40,0.45,0.50
 	for bench in load_step startup overhead level_shift; do \
 	  signoff sim $(CONFIG) $$bench --corner typ --samples 0 || exit 1; \
 	done

@@ -25,7 +25,10 @@ wurmep regulation: mean, ripple, efficiency and limit cycle over load plateaus
 iload vdd 0 pwl(0 20u {light_end} 20u '{light_end} + ramp' {mid_load} {mid_end} {mid_load} '{mid_end} + ramp' {high_load})
 
 .save v(vdd) i(vsupply) i(vreference) v(vin) v(vref)
-.tran 1n {tstop} 0 0.2n
+* The step limit is 0.15 ns here against 0.2 ns in the other benches of the top. At 0.2 ns
+* mismatch sample 1 at typ stopped with "Timestep too small" at 0.40 and at 0.45 V, each time
+* 0.14 ns into a rising edge of clk16.
+.tran 1n {tstop} 0 0.15n
 
 .meas tran mean_light avg v(vdd) from='light_end - span' to={light_end}
 .meas tran mean_mid avg v(vdd) from='mid_end - span' to={mid_end}

@@ -139,12 +139,20 @@ bench's slow_cold and fast_hot lengths are estimates from the Gray moves there.
 Cost of CI
 ----------
 
-All of it is about 810 CPU-minutes by the rates above, about 100 minutes on eight cores with
-perfect packing. signoff starts the runs in the order of the specification's rows, which now stand
-longest run first: the whole bench's six runs start at once, and load_step, startup, the
-regulation runs, overhead and level_shift share the other two cores. CI still stops each regulation
-run after about a minute, and the regulation rows stay in the pending list with this cost. The
-other runs go to their end.
+Every run now goes to its end in CI, the 27 regulation runs included. signoff starts the runs in
+the order of the specification's rows, which stand longest run first: the whole bench's six runs
+start at once, and load_step, startup, the regulation runs, overhead and level_shift share the
+other two cores until the whole runs end. Before the first such CI run the set was costed from
+runs on a copy of the tree of the commit "Change the loop law so that the tile's forced cycle
+settles, ...", with up to eight runs on the eight cores, at 3.7 ms an iteration on the whole bench
+at slow_cold (443,541 and 469,787 iterations, 1,654 and 1,732 s). Nominal regulation runs took
+242 to 580 s and the mismatch samples 274 to 644 s, load_step at slow_cold 409 s. With the whole
+runs at about 1,700 s, the 27 regulation runs at about 520 s (the 0.15 ns step of the regulation
+bench adds up to a third of the points), load_step and startup at about 450 s, overhead at about
+250 s and level_shift at 15 s, the set is about 27,000 CPU-seconds, about 57 minutes on eight
+cores. The machine ran at
+7.4 ms an iteration in the CI run of "Resize the comparator for offset, ...", and at that rate the
+same set would need about 115 minutes.
 
 In the CI run of the commit "Use gear after trap stopped the startup bench at slow_cold, ..."
 (``bash .ci/run`` on a fresh clone, gear, with two other runs on the machine for part of the time)
@@ -169,12 +177,3 @@ to its end except the capped regulation runs. The whole bench at typ took 7.4 ms
 whole bench's runs took 3,262 and 3,556 s at typ (438,313 and 472,118 iterations), 4,049 and 3,939 s
 at slow_cold and 3,913 and 4,137 s at fast_hot, load_step 984, 852 and 1,179 s, startup 943, 947 and
 1,193 s, overhead 431 and 497 s and level_shift 27 to 30 s.
-
-The 27 regulation runs with their mismatch samples, run outside CI with ``signoff sim`` one corner
-a clone and the three corners side by side, took 66 minutes of the whole machine (a run 1,538 to
-3,238 s of wall time with up to 30 runs on the eight cores), beside a few accuracy runs. Added to CI
-they would start first, in row order, and push the whole runs, which end CI, back by about that
-much. What is left to gain: the start decision pulls vset to 0.40 V for about 0.3 us, and the
-regulation bench waits 3 us of each 19.2 us for it to come back (failure note "The first plateau at
-0.50 V measured the start, not the limit cycle"), and the array's 128 devices are a fifth of the
-top.

@@ -59,7 +59,7 @@ sets these stops off in the top is not narrowed down.
   trap stopped the startup bench at slow_cold, ...".
 - ``signoff sim sweeps/crossed.toml power_stage --corner ss_cold_high``, on the trip of two long
   devices in series a half, at 1.8155 us, 2.9 ns after a rising edge of clk16.
-- ``signoff sim build/uncapped.toml regulation --corner fast_hot --samples 0 --at vset=0.40`` on the
+- ``signoff sim signoff/wurmep.toml regulation --corner fast_hot --samples 0 --at vset=0.40`` on the
   commit "Cut the no-load overhead at its fixed vin-side draws, ...", at 3.87726 us, 2.3 ns after a
   rising edge of clk16.
 
@@ -74,3 +74,11 @@ and its bench will take 0.15 ns, and no circuit value is changed to move a traje
 
 In the CI run of the commit "Resize the comparator for offset, ..." (``bash .ci/run`` on a fresh
 clone, 0.2 ns) all six whole runs, load_step, startup and overhead went to their ends.
+
+**A stop at 0.2 ns.** With the loop law of the commit "Change the loop law so that the tile's
+forced cycle settles, ...", the regulation bench at typ stopped in mismatch sample 1 at 0.40 V
+(3.06264 us) and at 0.45 V (4.06264 us), each 0.14 ns into a rising edge of clk16 (``signoff sim
+signoff/wurmep.toml regulation --corner typ --samples 3 --at vset=0.40,0.45,0.50`` on a copy of the
+tree, 0.2 ns). Copies of both run folders with a 0.15 ns limit ran to their ends in 264 and 527 s
+(+1.43 and +1.48 mV), so the regulation bench takes 0.15 ns. The other 25 runs of that set had gone
+through at 0.2 ns.
