@@ -75,24 +75,27 @@ with ``--at vtile=0.40 --at ring_period=P`` for ``level_shift`` and ``--at ring_
 ``counter``, and ``--at vset=0.45`` for ``overhead``. The level_shift and counter benches pick their
 run length from Vin alone, which at a crossed corner would give the wrong ring. So each corner
 carries the replica's period at 0.40 V and at 0.45 V in the make target. We measured these with
-``level_shift`` at the corner, at ``vtile=0.40`` and ``vtile=0.45``.
+``level_shift`` at the corner, at ``vtile=0.40`` and ``vtile=0.45``. The comparator's own bench,
+``comparator_offset`` (the DAC at code 10 and the comparator), is not in ``make crossed``. It ran
+with the same command at every crossed corner, and with ``--samples 16`` at sf_cold_high.
 
-``benches/power_stage.sp`` now carries the benches' own options (gear, reltol 2e-3, abstol 1e-10,
+``benches/power_stage.sp`` carries the benches' own options (gear, reltol 2e-3, abstol 1e-10,
 vntol 1e-5, rshunt 1e12, KLU). It has no XSPICE device, so trtol stays at 7. ``tools/slice_runs.py``
 drops the line and sets its own.
 
-Every figure below comes from the schematic at the corner's nominal models, without mismatch, on
-the circuit of the commit that added this file. The comparator-clock trip and the clock input
-buffer have changed since (failure note "No-load overhead above 12 uW at 0.50 V"), and the
-crossings were not run again on them. Up to three of these runs went side by side,
-one thread each, on a machine shared with other runs, so the run times are only a guide.
+Every figure below comes from the schematic at the corner's nominal models, without mismatch
+except where a row says so, on the circuit of the commit "Resize the comparator for offset, ...".
+The overhead runs hold the controller of that commit, whose regulation law has changed since
+(failure note "The whole bench's 0.42 V windows were marked at slow_cold"); no other bench here
+holds the controller. Three runs went side by side, one thread each, beside up to five other runs
+on the eight cores, so the run times are only a guide.
 
 Results
 -------
 
-No block stopped working at a crossed corner, and every block met its target there. The
-no-load input power rises well above the 12 uW that the specification sets at typ at every ff and
-sf corner (below), and one disable edge at ss_cold_low_rc_fast shortened a ph1 by 0.93 ns.
+No block stopped working at a crossed corner, no run stopped, and every block met its target
+there. The no-load input power rises above the 12 uW that the specification sets at typ at every
+ff and sf corner (below).
 
 Level shifter and replica
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -115,56 +118,53 @@ Level shifter and replica
      - 17
      - 0
      - 0.133
-     - 25
+     - 16
    * - ss_hot_low
      - 300 ns
      - 3.60
      - 19
      - 0
      - 0.126
-     - 23
+     - 13
    * - ff_cold_high
      - 68 ns
      - 15.6
      - 19
      - 0
      - 0.631
-     - 23
+     - 15
    * - ff_hot_low
      - 22 ns
      - 48.5
      - 19
      - 0
      - 0.865
-     - 22
+     - 13
    * - ss_cold_low_rc_fast
      - 2.9 us
      - 0.342
      - 17
      - 0
      - 0.063
-     - 24
+     - 15
    * - ff_hot_high_rc_slow
      - 20.6 ns
      - 51.8
      - 19
      - 0
      - 1.67
-     - 21
+     - 13
    * - sf_cold_high
      - 560 ns
      - 1.90
      - 18
      - 0
      - 0.220
-     - 23
+     - 14
 
-The first tries at ff_cold_high (250 ns) and sf_cold_high (1.5 us) also lost no edge, in 69 and 50
-counts. The runs at 0.45 V that gave the counter's clock lost no edge either (replica at 1.58,
-9.86, 36.8, 85.5, 1.47, 91.3 and 7.08 MHz in the order of the table). One of them stopped: at
-sf_cold_high with a 500 ns period (3.1 ns maximum step) ngspice ended with "Timestep too small" at
-16.91 us, at the replica's tie-low output (node ``xrep.low``). The same run with 180 ns (1.1 ns
-step) went to its end.
+At sf_cold_high and a 500 ns period (3.1 ns maximum step) ngspice once ended with "Timestep too
+small" at 16.91 us, at the replica's tie-low output (node ``xrep.low``), and the period of 560 ns
+in the make target went to its end.
 
 Replica counter
 ~~~~~~~~~~~~~~~
@@ -186,43 +186,43 @@ corner. The target is 0 illegal steps.
      - 0
      - 16
      - 20.3
-     - 114
+     - 85
    * - ss_hot_low
      - 10.9
      - 0
      - 16
      - 127
-     - 101
+     - 53
    * - ff_cold_high
      - 40.4
      - 0
      - 16
      - 503
-     - 94
+     - 78
    * - ff_hot_low
      - 94.0
      - 0
      - 16
      - 1,190
-     - 99
+     - 78
    * - ss_cold_low_rc_fast
      - 1.62
      - 0
      - 16
      - 19.6
-     - 140
+     - 65
    * - ff_hot_high_rc_slow
      - 100
      - 0
      - 16
      - 1,212
-     - 95
+     - 59
    * - sf_cold_high
      - 7.80
      - 0
      - 16
      - 93.8
-     - 120
+     - 65
 
 The counter and replica run from vdd alone, so the runs at ss_cold_high and ff_hot_low repeat
 those at slow_cold and fast_hot (the same clock and figures).
@@ -242,58 +242,47 @@ controller's group code reaches the latches 0.11 to 0.49 ns after clk16 (kit Lib
      - ph2 short (ns)
      - ph1 short (ns)
      - Taken in own cycle up to (ns after clk16)
-     - Points, iterations
      - Run time (s)
    * - ss_cold_high
-     - 0.0007
-     - 0.007
+     - 0.0005
+     - 0.030
      - 2.75
-     - 42,648, 134,448
-     - 263
+     - 190
    * - ss_hot_low
      - 0.0002
-     - 0.137
+     - 0.038
      - 3.35
-     - 41,936, 126,013
-     - 258
+     - 163
    * - ff_cold_high
      - 0.0001
      - 0.017
-     - 2.15
-     - 43,286, 145,034
-     - 387
+     - 2.05
+     - 179
    * - ff_hot_low
-     - 0.0001
-     - 0.023
+     - 0.00003
+     - 0.024
      - 2.35
-     - 42,211, 129,836
-     - 311
+     - 172
    * - ss_cold_low_rc_fast
-     - 0.0003
-     - 0.930
+     - 0.0002
+     - 0.029
      - 3.25
-     - 42,105, 122,699
-     - 528
+     - 152
    * - ff_hot_high_rc_slow
-     - 0.00001
-     - 0.016
+     - 0.00003
+     - 0.020
      - 2.35
-     - 42,952, 143,261
-     - 637
+     - 159
    * - sf_cold_high
-     - 0.0003
-     - 0.018
+     - 0.0002
+     - 0.016
      - 2.25
-     - 43,214, 143,555
-     - 279
+     - 166
 
-The sign-off corners gave 3.55 ns at slow_cold and 2.15 ns at fast_hot ("Blocks, outside CI" in
-the README), so the least margin over the flops' clock-to-Q stays at about 1.8 ns (sf_cold_high,
-2.25 against at most 0.49 ns). The 0.93 ns ph1 at ss_cold_low_rc_fast came from a disable edge
-3.15 ns after clk16, just past the capture window, where the latch was closing. The group still
-ran that ph1, starting 0.9 ns late (27.0 against 27.9 ns), and the next cycle was off as it should
-be. The 0.137 ns at ss_hot_low came the same way from an edge 3.25 ns after clk16. Both are far
-from where the controller's edges arrive.
+The least margin over the flops' clock-to-Q is about 1.6 ns (ff_cold_high, 2.05 against at most
+0.49 ns). The ph1 shortfall stays under 0.04 ns at every crossing. On the circuit before the
+comparator-clock trip changed, a disable edge 3.15 ns after clk16 had cut a ph1 by 0.93 ns at
+ss_cold_low_rc_fast, where it is now 0.029 ns. Which change removed it was not traced.
 
 Power stage
 ~~~~~~~~~~~
@@ -309,63 +298,116 @@ last 2 us. Vdd here shows the headroom above the highest setpoint, 0.50 V.
      - Mean vdd (V)
      - Charge per cycle (pC)
      - Run time (s)
-   * - slow_cold (locked)
-     - 1.08
-     - 0.4604
-     - 4.842
-     - 434
-   * - fast_hot (locked)
-     - 1.32
-     - 0.5956
-     - 4.926
-     - 430
    * - ss_cold_high
      - 1.32
      - 0.5814
-     - 4.877
-     - 211
+     - 4.878
+     - 120
    * - ss_hot_low
      - 1.08
      - 0.4605
-     - 4.844
-     - 428
+     - 4.843
+     - 112
    * - ff_cold_high
      - 1.32
      - 0.5958
-     - 4.911
-     - 476
+     - 4.910
+     - 116
    * - ff_hot_low
      - 1.08
      - 0.4753
-     - 4.883
-     - 423
+     - 4.877
+     - 106
    * - ss_cold_low_rc_fast
      - 1.08
      - 0.4736
-     - 4.869
-     - 464
+     - 4.870
+     - 108
    * - ff_hot_high_rc_slow
      - 1.32
      - 0.5816
-     - 4.892
-     - 487
+     - 4.891
+     - 108
    * - sf_cold_high
      - 1.32
      - 0.5892
      - 4.895
-     - 472
+     - 110
 
-The two locked corners ran the same way, with ``--corner slow_cold`` and ``--corner fast_hot``.
 The least headroom is at low Vin with the slow models, and heat does not make it worse:
-ss_hot_low holds 0.4605 V, the same as slow_cold. The larger unit capacitor of cap wcs lifts vdd
-by 13 mV at ss and 1.08 V (ss_cold_low_rc_fast). For scale, a lossless 2:1 array would draw
-4.69 pC a cycle at 150 uA. No run stopped.
+ss_hot_low holds 0.4605 V, the same as the locked slow_cold corner (0.4604 V). The larger unit
+capacitor of cap wcs lifts vdd by 13 mV at ss and 1.08 V (ss_cold_low_rc_fast). For scale, a
+lossless 2:1 array would draw 4.69 pC a cycle at 150 uA.
+
+Comparator
+~~~~~~~~~~
+
+``comparator_offset``, code 10 (0.45 V). The trip is vdd at the decision that turns over on a
+ramp of 1 mV a comparator cycle, up and then down, and the offset is the mean of the two trips
+against the code's voltage, so it holds the DAC's error and is resolved to about 0.5 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Offset (mV)
+     - Trips up, down (mV)
+     - DAC error (mV)
+     - Comparator (uW)
+     - Run time (s)
+   * - ss_cold_high
+     - 0.0
+     - +0.72, -0.72
+     - -0.15
+     - 2.93
+     - 64
+   * - ss_hot_low
+     - 0.0
+     - +0.78, -0.78
+     - -0.15
+     - 1.60
+     - 63
+   * - ff_cold_high
+     - 0.0
+     - +0.70, -0.70
+     - 0.0
+     - 3.61
+     - 60
+   * - ff_hot_low
+     - 0.0
+     - +0.74, -0.74
+     - -0.15
+     - 2.20
+     - 56
+   * - ss_cold_low_rc_fast
+     - 0.0
+     - +0.77, -0.78
+     - -0.29
+     - 1.51
+     - 55
+   * - ff_hot_high_rc_slow
+     - +1.00
+     - +1.71, +0.29
+     - +0.78
+     - 3.85
+     - 57
+   * - sf_cold_high
+     - 0.0
+     - +0.71, -0.71
+     - -0.22
+     - 3.28
+     - 52
+
+With 16 mismatch samples at sf_cold_high, where the PMOS input pair is fast against a slow NMOS
+latch, the offset spread with a sigma of 1.51 mV from -3.50 to +2.00 mV, and the comparator drew
+3.25 to 3.31 uW (880 s for the 16 runs). That is inside the spread of the locked corners (sigma
+1.14 to 1.99 mV, "Blocks, outside CI" in the README).
 
 Overhead
 ~~~~~~~~
 
 ``overhead``, no load, setpoint 0.45 V. The targets are a mean vdd within 15 mV of 0.45 V and,
-at typ only, at most 12 uW (11.35 uW in CI).
+at typ only, at most 12 uW (10.28 uW in CI).
 
 .. list-table::
    :header-rows: 1
@@ -375,76 +417,44 @@ at typ only, at most 12 uW (11.35 uW in CI).
      - Input power (uW)
      - Run time (s)
    * - ss_cold_high
-     - 0.4497
-     - 11.60
-     - 323
+     - 0.4510
+     - 11.45
+     - 200
    * - ss_hot_low
-     - 0.4497
-     - 7.83
-     - 331
+     - 0.4502
+     - 7.52
+     - 225
    * - ff_cold_high
-     - 0.4525
-     - 18.59
-     - 581
+     - 0.4512
+     - 16.61
+     - 261
    * - ff_hot_low
-     - 0.4498
-     - 14.60
-     - 533
+     - 0.4501
+     - 13.65
+     - 290
    * - ss_cold_low_rc_fast
      - 0.4497
-     - 7.30
-     - 512
+     - 7.16
+     - 195
    * - ff_hot_high_rc_slow
-     - 0.4513
-     - 24.61
-     - 975
+     - 0.4514
+     - 21.46
+     - 295
    * - sf_cold_high
-     - 0.4508
-     - 14.40
-     - 374
+     - 0.4505
+     - 12.33
+     - 208
 
-The mean vdd held the setpoint at every corner, within 2.5 mV. The power rises with Vin and
-with the ff models. At every ff and sf corner it is well above the 12 uW that holds at typ, and
-``signoff sim`` prints the overhead row as missed there because ``--corner`` replaces the row's
-own corner list. The locked fast_hot corner has no overhead figure from CI. A copy of the
-ff_cold_high run's deck at 85 C (the fast_hot models and Vin), with the array's ammeter, the
-reference and the group code saved, gave 23.65 uW at fast_hot, a mean vdd of 0.4507 V and 0.125
-units enabled on average. Of the 23.65 uW the array took 3.09 uW and the DAC string 0.70 uW, so
-about 19.9 uW went to the phase generator, the drivers, the comparator, the level shifters and
-leakage on vin. That copy ran outside ``make crossed`` (plain ngspice in the copied folder, 1,066
-s). So the crossings add little to what fast_hot already draws (24.61 uW at ff_hot_high_rc_slow).
-
-The phase generator again
-~~~~~~~~~~~~~~~~~~~~~~~~~
-
-After these runs the comparator-clock trip of the phase generator was rebuilt, to cut its crowbar
-current at fast_hot (failure note "Efficiency at fast_hot below 52 %"), first as a series stack of
-two L = 0.5 um devices a half. ``driver_timing`` and ``power_stage`` ran again at every crossed
-corner on that stack (the same commands, a clone of the commit that merged it, two runs side by
-side). Eleven of the fourteen runs went to their end with the figures above to within 0.2 %
-of charge per cycle and 0.1 mV of mean vdd, ph2 at most 0.0007 ns short and every enable edge up to
-2.15 to 3.35 ns after clk16 taken in its own cycle. The largest ph1 shortfall was 0.32 ns, at
-ss_cold_low_rc_fast. Three runs stopped with "Timestep too small" 2.4 to 2.9 ns after a rising edge
-of clk16: ``power_stage`` at ss_cold_high (1.815 us) and sf_cold_high (2.565 us), and
-``driver_timing`` at ff_hot_low (0.565 us). None of the fourteen had stopped on the phase
-generator before. The stops are in the failure note "Solver stalls where a slow, high-gain trip
-fires the ph1 chain". The stack's two internal nodes float for half of every cycle, so the trip is
-then one L = 1 um device a half, which draws about as little. Neither form was landed, because
-CI's load_step run at typ stopped with the second (failure note "Efficiency at fast_hot below
-52 %"), so the tables above are on the phase generator of this commit. On that last form only the
-power stage ran, at the three sign-off corners (``signoff sim sweeps/crossed.toml power_stage --corner
-typ,slow_cold,fast_hot --samples 0``): 4.8756, 4.8422 and 4.9258 pC a cycle and 0.52907, 0.46041
-and 0.59559 V, within 0.01 % and 0.01 mV of the earlier phase generator, and none stopped. The
-crossed corners were not run on it.
+The mean vdd held the setpoint at every corner, within 1.5 mV. The power rises with Vin and with
+the ff models, and at every ff and sf corner it is above the 12 uW that holds at typ, so
+``signoff sim`` prints the overhead row as missed there, because ``--corner`` replaces the row's own
+corner list. Before the comparator-clock trip, the clock input buffer and the comparator changed,
+the same crossings drew 14.4 to 24.6 uW at ff and sf. The locked fast_hot corner has no overhead
+figure from CI.
 
 Open points
 -----------
 
-None of the runs calls for another corner in sign-off.
-
-- The no-load power at fast_hot (23.65 uW) and at the ff and sf crossings (14.4 to 24.6 uW) is two
-  to four times the typ figure. The specification bounds it at typ only, but it is the same
-  overhead that makes the efficiency at fast_hot miss 52 %, and it does not fall with the load.
-- The disable edge at 3.15 ns after clk16 at ss_cold_low_rc_fast shortened a ph1 by 0.93 ns
-  (3.3 %), more than the 0.51 ns seen before at slow_cold. It is outside the controller's window
-  of 0.11 to 0.49 ns, so the loop never sees it.
+None of the runs calls for another corner in sign-off. The no-load power at the ff and sf
+crossings (12.3 to 21.5 uW) is the same overhead that keeps the efficiency at fast_hot near 52 %
+(failure note "Efficiency at fast_hot below 52 %"), and it does not fall with the load.

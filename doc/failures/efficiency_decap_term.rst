@@ -2,7 +2,7 @@ The regulation bench's efficiency left out the decap
 ====================================================
 
 **Seen in** the regulation bench's mismatch samples at 0.45 V and 150 uA, run to their end outside
-CI (``signoff sim build/uncapped.toml regulation --corner C --samples 3 --at vset=0.45``,
+CI (``signoff sim signoff/wurmep.toml regulation --corner C --samples 3 --at vset=0.45``,
 schematic, gear). Three samples at typ gave 61.71, 63.89 and 60.43 %, a spread of 3.5 points, while
 the power stage alone (``benches/power_stage.sp``, fixed enables, typ) drew only 0.3 and 0.5 % less
 from vin with two mismatch samples than without.

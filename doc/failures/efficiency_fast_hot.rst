@@ -41,7 +41,7 @@ some 20 ns of every cycle. The rest of phase_gen's draw follows its switched cap
 0.50 V"). In the power stage copy the trip draws 0.77 uW at fast_hot (16.51 uW for phase_gen),
 0.33 uW at typ and 0.12 uW at slow_cold, and clk_cmp rises 16.13, 13.18 and 11.38 ns after clk16
 falls at slow_cold, typ and fast_hot, with the dead times and phase widths unchanged to 0.03 ns. On
-the landed circuit, ``signoff sim build/uncapped.toml regulation --corner fast_hot --samples 0 --at
+the landed circuit, ``signoff sim signoff/wurmep.toml regulation --corner fast_hot --samples 0 --at
 vset=0.45`` (schematic) gave 52.74 %, and with ``--samples 3`` 51.93, 51.87 and 52.28 % in samples
 1, 2 and 3. The trip came back without the stops being dealt with, because "wurmep architecture",
 section "Simulation", takes a stop as the simulator's failure on one trajectory (failure note
@@ -68,3 +68,15 @@ on clk_cmp, at fast_hot, the branch behind its tail switch drew 3.20 uW, most li
 channels of the 16 um^2 input pair, charged from vin at every decision and dumped at reset. With the
 pair at half the area (W = 4 um) that branch drew 1.93 uW, but the offset would rise by about 1.4
 times, which only the mismatch samples can judge. That change was not made.
+
+**The span.** On the loop law of the commit "Change the loop law so that the tile's forced cycle
+settles, ...", the typ samples at 0.45 V gave 61.04, 65.76 and 65.90 % against 60.28 % nominal
+(``signoff sim signoff/wurmep.toml regulation --corner typ --samples 3 --at vset=0.45``, sample 1
+at 0.15 ns, the rest at 0.2 ns). Copies of the nominal run and of sample 2 with the array's
+ammeter and the group enables saved put the difference in the array alone (90.59 against 83.69 uW,
+the rest 18.10 and 18.39 uW). Over 4.4 to 4.9 us sample 2's array drew only 0.85 of half the charge
+that the load and the decap took, and 1.01 over the next half microsecond, so charge stored on the
+flying capacitors changed within the span (N took 4 to 9 units in the span, against 5 to 7 in the
+nominal run). The decap term does not hold that charge, so a 1 us span can read several points
+high or low. Figures near 52 % need a longer span before the row can be judged, and that was not
+built yet.

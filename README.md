@@ -29,15 +29,18 @@ ph1, as a registered binary code over six groups of 1, 1, 2, 4, 8 and 16 units, 
 exactly one pattern (group 0 is used only for N = 32). phase_gen holds each group's enable in a
 latch that is open only in the dead time before ph1, so a group's phases start and stop whole, and
 the drivers of a group are one instance with m equal to its size. N_int carries two fractional bits and moves a quarter unit a
-decision, or half a unit once eight equal decisions have come in a row, which the cycle-level
-iteration in `wurmep/loop.py` chose over the whole unit first planned (see the failure note "Loop
-rings after the load step with a whole-unit coarse step"). At reset release one comparator decision
+decision. Once six +1 decisions have come in a row it rises half a unit a decision, and once six
+-1 decisions have come in a row it falls by an eighth of itself a decision, at least a quarter and
+at most three quarters of a unit. The cycle-level iteration in `wurmep/loop.py` chose these steps
+(failure notes "Loop rings after the load step with a whole-unit coarse step" and "The whole
+bench's 0.42 V windows were marked at slow_cold"). At reset release one comparator decision
 against code 0 (0.40 V) chooses the start. With vdd already above 0.40 V the DAC goes straight to the
 target. From below it the code ramps one code every four clk16 cycles, and N_int stays under 8 units
 until the first reversal or until 16 decisions in a row have asked for more.
 
 After every setpoint change the controller waits at least two REFCLK periods and until the loop
-has settled, then measures a window of eight REFCLK periods whose ends snap to the next move of the
+has settled (four reversals, then sixteen cycles without a coarse step against the direction of
+the coarse step before it), then measures a window of eight REFCLK periods whose ends snap to the next move of the
 replica's Gray count. An end that waits more than eight REFCLK periods for a Gray move opens or
 closes the window all the same and marks it, so a stopped replica cannot hold the controller. It sums the enabled units (S) and counts replica cycles (N_clk), which a
 divide-by-2 prescaler and a 4-bit Gray counter of our own flip-flops count in the vdd domain, so N_clk is twice the change
@@ -102,38 +105,38 @@ cycle, and only the slow_cold 0.42 V windows were marked. The planted level-shif
 ### Regulation, outside CI
 
 CI stops the regulation runs after about a minute ("Run time of the transistor benches"), so their
-rows stay in `signoff/pending`. These runs went to their end with `signoff sim build/uncapped.toml
+rows stay in `signoff/pending`. These runs went to their end with `signoff sim signoff/wurmep.toml
 regulation --corner C --samples 0 --at vset=V` (what `make typical` runs at typ and 0.45 V), one
-run a line, up to nine side by side on the eight cores, on the commit "Resize the comparator for
-offset, ..." (the circuit of this commit). The efficiency adds the decap's stored
-energy over the span to the load's power (failure note "The regulation bench's efficiency left out
-the decap").
+run a line, up to eight side by side on the eight cores, on a copy of the tree of the commit
+"Change the loop law so that the tile's forced cycle settles, ..." (the circuit of this commit). The
+efficiency adds the decap's stored energy over the span to the load's power (failure note "The
+regulation bench's efficiency left out the decap").
 
 | Corner, setpoint | Mean error (worst plateau) | Ripple at 200 uA | Efficiency at 150 uA | Limit cycle at 20 uA | Run time |
 |---|---|---|---|---|---|
-| typ, 0.40 V | +1.46 mV (200 uA), -0.21 mV at 20 uA | 18.8 mV | | 4.4 mV | 678 s |
-| typ, 0.45 V | +2.05 mV (150 uA), -0.47 and -1.88 mV at 20 and 200 uA | 8.5 mV | 61.16 % | 3.4 mV | 1,222 s |
-| typ, 0.50 V | -0.48 mV (20 uA), 0.00 mV at 100 uA | | | 3.5 mV | 997 s |
-| slow_cold, 0.40 V | -1.04 mV (20 uA), +0.39 mV at 200 uA | 22.6 mV | | 2.0 mV | 671 s |
-| slow_cold, 0.45 V | -2.76 mV (150 uA), -0.56 and -1.62 mV at 20 and 200 uA | 4.5 mV | 67.39 % | 3.4 mV | 1,090 s |
-| slow_cold, 0.50 V | -0.91 mV (20 uA), -0.44 mV at 100 uA | | | 7.5 mV | 880 s |
-| fast_hot, 0.40 V | -0.86 mV (200 uA), -0.47 mV at 20 uA | 12.6 mV | | 3.1 mV | 800 s |
-| fast_hot, 0.45 V | -0.82 mV (150 uA), +0.77 and -0.26 mV at 20 and 200 uA | 8.8 mV | 51.86 % | 5.0 mV | 1,496 s |
-| fast_hot, 0.50 V | -0.57 mV (100 uA), -0.17 mV at 20 uA | | | 2.7 mV | 866 s |
+| typ, 0.40 V | -1.73 mV (200 uA), -0.16 mV at 20 uA | 14.0 mV | | 3.9 mV | 281 s |
+| typ, 0.45 V | -1.92 mV (200 uA), -0.18 and -1.11 mV at 20 and 150 uA | 8.5 mV | 60.28 % | 4.7 mV | 500 s |
+| typ, 0.50 V | -0.62 mV (100 uA), -0.28 mV at 20 uA | | | 3.3 mV | 477 s |
+| slow_cold, 0.40 V | -1.04 mV (20 uA), -0.53 mV at 200 uA | 9.6 mV | | 2.0 mV | 242 s |
+| slow_cold, 0.45 V | -1.61 mV (200 uA), -0.57 and -1.51 mV at 20 and 150 uA | 4.6 mV | 67.52 % | 2.4 mV | 440 s |
+| slow_cold, 0.50 V | -0.54 mV (100 uA), -0.33 mV at 20 uA | | | 1.3 mV | 393 s |
+| fast_hot, 0.40 V | -0.74 mV (200 uA), -0.47 mV at 20 uA | 12.6 mV | | 3.1 mV | 321 s |
+| fast_hot, 0.45 V | -0.83 mV (150 uA), +0.53 and -0.17 mV at 20 and 200 uA | 8.7 mV | 51.87 % | 5.0 mV | 580 s |
+| fast_hot, 0.50 V | -0.58 mV (100 uA), -0.05 mV at 20 uA | | | 2.7 mV | 571 s |
 
-At fast_hot the nominal run gives 51.86 % and its three mismatch samples 52.01, 51.81 and 52.92 %
-(below), so the efficiency row still misses there. The span of 1 us holds only a few turns of the
-limit cycle, so where its ends fall moves the figure by up to about a point. Copies of the fast_hot
-run with a 3 us span at 150 uA, outside the repository, gave 51.91 % on the circuit before this
-commit's comparator (130.1 uW in). At slow_cold and 0.40 V the ripple at 200 uA is 22.6 mV, inside
-the 25 mV limit, against 11.2 mV for a copy of the same deck with the comparator before this
-commit's (outside the repository). Its last microsecond holds a run of ten equal decisions, so two
-coarse steps, where the comparator before gave at most eight, and why is not known yet.
+At fast_hot the nominal run gives 51.87 %, so the efficiency row still misses there (failure note
+"Efficiency at fast_hot below 52 %"). The span of 1 us holds only a few turns of the limit cycle, so
+where its ends fall moves the figure by up to about a point. At slow_cold and 0.40 V the ripple at
+200 uA is 9.6 mV. With the law before, whose half-unit step fired after eight equal decisions
+either way, the same deck gave 22.6 mV, because the window still held the recovery from the load
+ramp (failure note "The 200 uA window at 0.40 V and slow_cold held the ramp's recovery"). At
+slow_cold and 0.45 V the 150 uA window still opens with vdd 12.2 mV low, so its mean error holds
+part of the recovery.
 
 ### Regulation with mismatch, outside CI
 
 The three mismatch samples of each regulation row (the kit's local mismatch, seeds 1 to 3) ran to
-their end with `signoff sim build/uncapped.toml regulation --corner C --samples 3 --at
+their end with `signoff sim signoff/wurmep.toml regulation --corner C --samples 3 --at
 vset=0.40,0.45,0.50`, one corner a clone of the commit "Add the failure note on the efficiency miss
 at fast_hot", the three corners side by side with up to 30 runs on the eight cores, which took 66
 minutes in all; a run took 1,538 to 3,238 s of wall time. That circuit had the comparator-clock
@@ -182,7 +185,7 @@ uW, against 89.7 of 109.0 uW at typ. Sample 3 sits above the setpoint at every c
 comparator offset of the same sample would.
 
 On the circuit of this commit only fast_hot at 0.45 V was run with its samples (`signoff sim
-build/uncapped.toml regulation --corner fast_hot --samples 3 --at vset=0.45`, three side by side
+signoff/wurmep.toml regulation --corner fast_hot --samples 3 --at vset=0.45`, three side by side
 with up to six other runs on the machine). Samples 1, 2 and 3 gave 52.01, 51.81 and 52.92 %, so the
 efficiency row still misses in one of them, with mean errors of +3.46, -0.95 and +4.29 mV, ripple
 8.99, 8.66 and 8.78 mV and limit cycles of 4.77, 4.96 and 4.51 mV.
@@ -201,22 +204,23 @@ efficiency row still misses in one of them, with mean errors of +3.46, -0.95 and
 | counter | 0 illegal steps; 1.19 uA at 94.0 MHz | fast_hot | the same, 140 s |
 | counter | 0 illegal steps at 0.50 V and 148.5 MHz (1.1 times the replica there) | fast_hot | a copy of the counter bench outside the repository |
 | tile load | 25.6 to 173.8 uA of vdd load; 0.48 V cheaper per replica cycle at activity 0 by 33, 14.9 and 14.6 %; at activity 1, 0.48 V cheaper at typ and slow_cold and 0.42 V cheaper by 8.9 % at fast_hot | all three | `python3 sweeps/tile_load.py --timing` ("Tile load") |
-| every block | each block's shortest bench (level_shift, counter, driver_timing, power_stage, overhead) met its target at seven crossed corners; no-load power 7.3 to 24.6 uW (the specification's 12 uW applies at typ alone; fast_hot itself drew 23.65 uW in a copy of the overhead deck outside the repository) | crossings of process, Vin, temperature and passives | `make crossed` ("Crossed corners") |
+| every block | each block's shortest bench (level_shift, counter, driver_timing, power_stage, overhead, and comparator_offset, with 16 samples at sf_cold_high) met its target at seven crossed corners, and no run stopped; no-load power 7.2 to 21.5 uW (the specification's 12 uW applies at typ alone) | crossings of process, Vin, temperature and passives | `make crossed` and `signoff sim sweeps/crossed.toml comparator_offset` ("Crossed corners") |
 
 The driver timing runs ran with the benches' settings, beside up to eight other runs, on the commit
 "Put the DAC string back to 5 kohm units and 2 pF, ...", whose blocks in that bench are those of
 this commit. The counter and tile load benches hold none of the blocks changed since they ran, and
-the crossed corners ran on the comparator-clock trip, the clock input buffer and the comparator
-before their changes. The
+the crossed corners ran on the circuit of the commit "Resize the comparator for offset, ...",
+whose controller had the loop law before this commit's. The
 kit's Liberty gives sg13g2_dfrbpq_1 a clock-to-Q of 0.24 to 0.49 ns at its slow corner (1.08 V,
 125 C, 1 to 39 fF, clock slew 0.02 to 0.17 ns) and 0.11 to 0.23 ns at its fast corner, so the
 controller's group code reaches the latches with at least 1.8 ns of margin at fast_hot and 3.0 ns
 at slow_cold, before the clock tree.
 
-The regulation loop's law was fixed on the cycle-level iteration of the charge balance
+The regulation loop's law was chosen on the cycle-level iteration of the charge balance
 (`wurmep/loop.py`, a model, not the transistors): over the three corners and one or two cycles of
-delay it gives at most 20.9 mV of ripple at 200 uA, 33 mV of undershoot and 1.3 us of recovery for
-the 20 to 100 uA step (`pytest tests/test_loop.py`).
+delay it gives at most 17.8 mV of ripple at 200 uA, 34.3 mV of undershoot and 1.28 us of recovery
+for the 20 to 100 uA step, and no cycle with coarse steps after any setpoint move
+(`pytest tests/test_loop.py`).
 
 ## Using it
 
