@@ -10,20 +10,16 @@ wurmep regulation: mean, ripple, efficiency and limit cycle over load plateaus
 * The start decision holds the DAC at code 0 (0.40 V) for about 0.3 us, which pulls vset down by
 * up to 50 mV at 0.50 V, and vdd follows it, so the first plateau waits 0.8 us plus 2 us for
 * each 0.1 V above 0.40 V. The loop falls behind a ramp at 0.50 V and slow_cold, where 100 uA
-* needs about 17 units, so the wait after the ramp is longer there. Below 0.50 V the loop lags
-* the ramp at slow_cold as well: at 0.40 V vdd sagged by up to 33 mV and the swing after it died
-* out about 1.5 us after the ramp ended, so the wait below 0.50 V is 1.6 us.
+* needs about 17 units, so the wait after the ramp is longer there.
 .param mid_load = 'vset < 0.425 ? 200u : (vset < 0.475 ? 150u : 100u)'
 .param plateaus = 'vset < 0.425 ? 2 : (vset < 0.475 ? 3 : 2)'
 .param high_load = 'plateaus > 2.5 ? 200u : mid_load'
 .param span = 1u
 .param ramp = 1u
-.param settle = 'vset > 0.475 ? 1u : 1.6u'
+.param settle = 'vset > 0.475 ? 1u : 0.6u'
 .param light_end = '1.8u + 20u * (vset - 0.40)'
 .param mid_end = 'light_end + ramp + settle + span'
-* The two-plateau run ends 1 ns after its last window, because a find at exactly the run's end
-* fell outside the transient.
-.param tstop = 'plateaus > 2.5 ? mid_end + ramp + settle + span : mid_end + 1n'
+.param tstop = 'plateaus > 2.5 ? mid_end + ramp + settle + span : mid_end'
 .include benches/frame.inc
 
 iload vdd 0 pwl(0 20u {light_end} 20u '{light_end} + ramp' {mid_load} {mid_end} {mid_load} '{mid_end} + ramp' {high_load})
