@@ -177,3 +177,15 @@ to its end except the capped regulation runs. The whole bench at typ took 7.4 ms
 whole bench's runs took 3,262 and 3,556 s at typ (438,313 and 472,118 iterations), 4,049 and 3,939 s
 at slow_cold and 3,913 and 4,137 s at fast_hot, load_step 984, 852 and 1,179 s, startup 943, 947 and
 1,193 s, overhead 431 and 497 s and level_shift 27 to 30 s.
+
+In the CI run of the commit "Give the crossed corners on the resized comparator, ..." (``bash
+.ci/run`` on a fresh clone, nothing else on the machine) every run went to its end, the 27
+regulation runs included, and CI took 60 minutes (3,580 s, the spec check 3,531 s). The whole
+bench took 3.8 ms an iteration at typ. The whole bench's runs took 1,651 and 1,771 s at typ
+(437,987 and 490,512 iterations), 1,629 and 1,717 s at slow_cold and 1,984 and 2,172 s at fast_hot,
+load_step 504, 402 and 566 s, startup 445, 404 and 578 s at typ, slow_cold and fast_hot, overhead
+254 and 284 s, level_shift 14 s, and the regulation runs (0.15 ns, 0.6 us after each ramp) 256 to
+699 s.
+The CI run of the commit that added a 1.6 us wait after the regulation ramps ended with that
+bench's run at slow_cold, 0.45 V and sample 3 stopped, and the wait was taken back (failure note
+"The 200 uA window at 0.40 V and slow_cold held the ramp's recovery").

@@ -79,4 +79,5 @@ that the load and the decap took, and 1.01 over the next half microsecond, so ch
 flying capacitors changed within the span (N took 4 to 9 units in the span, against 5 to 7 in the
 nominal run). The decap term does not hold that charge, so a 1 us span can read several points
 high or low. Figures near 52 % need a longer span before the row can be judged, and that was not
-built yet.
+built yet. In the CI run of the commit "Give the crossed corners on the resized comparator, ..."
+(0.15 ns) the fast_hot samples gave 52.08, 50.94 and 51.34 %, so the row still misses there.

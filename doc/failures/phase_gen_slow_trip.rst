@@ -82,3 +82,9 @@ signoff/wurmep.toml regulation --corner typ --samples 3 --at vset=0.40,0.45,0.50
 tree, 0.2 ns). Copies of both run folders with a 0.15 ns limit ran to their ends in 264 and 527 s
 (+1.43 and +1.48 mV), so the regulation bench takes 0.15 ns. The other 25 runs of that set had gone
 through at 0.2 ns.
+
+**A stop at 0.15 ns.** With the regulation bench waiting 1.6 us instead of 0.6 us after each ramp
+below 0.50 V (the commit "Wait 1.6 us after each regulation ramp below 0.50 V, ..."), the CI run
+(``bash .ci/run`` on a fresh clone) stopped the run at slow_cold, 0.45 V and sample 3 at 6.37904 us,
+4.0 ns after a rising edge of clk16. That commit was taken back, and the bench with the 0.6 us wait
+had run all 27 runs to their ends at 0.15 ns in the CI run before. No run was tried at 0.1 ns.

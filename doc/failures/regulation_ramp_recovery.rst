@@ -46,12 +46,12 @@ quarter unit higher and the catch-up ran one decision ahead. We think that quart
 start, because the first track pulled vset down by 14.0 mV with the comparator before and by 4.7 mV
 with the resized one, and the first decisions differed. That origin was not isolated.
 
-**Fix.** None in the bench. Both figures in such a window are upper bounds of the steady ones, so
-no row is passed by it, and waiting 1.6 us after each ramp below 0.50 V instead of 0.6 us would make
-the runs at 0.40 and 0.45 V 1 and 2 us longer (5.4 and 10.0 us), about a quarter more of the
-regulation set's cost. In a copy of the bench with that wait (and the two-plateau run ending 1 ns
-after its last window, so that the find of vdd at the window's end stays inside the transient) the
-slow_cold runs gave, with the resized comparator and the one before:
+**Fix, tried and taken back.** A bench that waits 1.6 us after each ramp below 0.50 V (0.6 us
+now), so that the 200 uA window at 0.40 V runs from 4.4 to 5.4 us, makes the runs at 0.40 and
+0.45 V 1 and 2 us longer (5.4 and 10.0 us), and its two-plateau run must end 1 ns after its last
+window, or the find of vdd at the window's end falls just outside the transient. In a copy of the
+bench with the wait, on the loop law before, the slow_cold runs gave with the resized comparator
+and the one before:
 
 =====================  ===============  ===============
 Figure                 resized          before
@@ -64,7 +64,13 @@ Figure                 resized          before
 0.45 V efficiency_pct  67.09            67.26
 =====================  ===============  ===============
 
-The loop law that takes the half-unit step after six equal +1 decisions instead of eight catches
-the ramp sooner. On it the bench as it is gives 9.6 mV of ripple at slow_cold and 0.40 V (README,
-"Regulation, outside CI"). At slow_cold and 0.45 V its 150 uA window still opens with vdd 12.2 mV
-below the setpoint, so the mean error there (-1.51 mV) still holds part of the recovery.
+The loop law that takes the half-unit step after six equal +1 decisions catches the ramp sooner,
+but its windows still hold part of the recovery. In the CI run of the commit "Give the crossed
+corners on the resized comparator, ..." the three slow_cold samples at 0.40 V read 16.3, 11.0 and
+22.1 mV of ripple, where sample 3 had read 6.4 mV with a 0.2 ns step on the same circuit. With the
+1.6 us wait the same three samples read 7.46, 7.50 and 7.42 mV, and the typ samples 9.83, 9.96 and
+10.00 mV (``signoff sim signoff/wurmep.toml regulation --corner C --samples 3 --at vset=0.40`` on a
+copy of the tree). The wait was committed, but in its CI run the slow_cold run at 0.45 V and sample
+3 stopped with "Timestep too small" (failure note "Solver stalls where a slow, high-gain trip fires
+the ph1 chain"), so it was taken back, and the ripple and mean-Vdd rows are judged on the bench
+with the 0.6 us wait. Their figures at slow_cold and 0.40 V are upper bounds of the settled ones.

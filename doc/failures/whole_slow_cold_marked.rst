@@ -60,8 +60,10 @@ On transistors (``signoff sim signoff/wurmep.toml whole --corner slow_cold --at 
 of this commit's tree, schematic, nominal) both windows opened unmarked. The mean errors were -1.06
 and -1.48 mV at activities 0 and 1, and the controller ranked 0.821 and 1.115 against 0.868 and
 1.129 simulated (with the whole-cycle energy of the failure note "The whole bench's energy per
-cycle took a partial replica cycle"). The regulation runs at every corner and setpoint are in the
-README.
+cycle took a partial replica cycle"). The CI run of the commit "Give the crossed corners on the
+resized comparator, ..." (``bash .ci/run`` on a fresh clone) gave the same figures there, opened
+every window of the six whole runs unmarked and met function, rank_low and rank_high at all three
+corners.
 
 **Laws tried,** with the iteration's worst figures (cycles after moves, marked tile windows, tile
 error at 0.42 / 0.48 V in mV, release overshoot in mV):

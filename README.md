@@ -78,39 +78,48 @@ Up to eight runs shared the machine's eight cores.
 
 ### In CI
 
-`bash .ci/run` on a fresh clone of the commit "Resize the comparator for offset, ...", with an empty
-HOME and nothing else on the machine, took 70 minutes (4,215 s, the spec check 4,144 s) and ended
-SIGNOFF OPEN: lock PASS, faults PASS, spec OPEN with 6 of 23 rows met (function_tt, step_undershoot,
-step_recovery, startup, overhead, level_shifter) and every other row in `signoff/pending`. Every run
-went to its end, with the 0.2 ns step, except the regulation runs, which CI stops after about a
-minute. The commits after this one change only comments and documents.
+`bash .ci/run` on a fresh clone of the commit "Give the crossed corners on the resized comparator,
+...", with an empty HOME and nothing else on the machine, took 60 minutes (3,580 s, the spec check
+3,531 s) and ended SIGNOFF OPEN: lock PASS, faults PASS, spec OPEN with 14 of 23 rows met. Every run
+went to its end, the 27 regulation runs included. The one transistor row that missed is efficiency,
+at fast_hot, and it stays in `signoff/pending`; the other open rows belong to parts not built yet
+(the model, the controller's bench and flow). The regulation rows are judged on their three mismatch
+samples, the worst of which is given.
 
 | Row | Limit | typ | slow_cold | fast_hot | Run time of a run |
 |---|---|---|---|---|---|
-| function_tt, function | within 15 mV | -0.57 mV (activity 0), -0.95 mV (activity 1) | no figure: the 0.42 V window was marked at both activities (mean errors -1.13 and -1.21 mV) | +0.69 mV (activity 0), -0.96 mV (activity 1) | 3,262 to 4,137 s |
-| rank_low (activity 0) | rank agrees | 0.48 V cheaper by 34 % (1,388 against 2,091 fJ a replica cycle), controller ratio 0.651 against 0.664, rank 1 as expected | no figure (marked window); the controller ranked 0.809 against 0.841 simulated | 0.48 V cheaper by 16 % (242 against 287 fJ), 0.830 against 0.842, rank 1 as expected | |
-| rank_high (activity 1) | rank agrees | 0.48 V first, 0.42 V costs 22 % more (2,812 against 2,296 fJ), 1.251 against 1.225, rank 0 as expected | no figure (marked window); the controller ranked 1.08 against 1.30 simulated | 0.42 V first, 0.48 V costs 9.3 % more (1,003 against 917 fJ), 1.077 against 1.093, rank 0 as expected | |
-| step_undershoot | at most 60 mV | 21.8 mV | 31.0 mV | 16.8 mV | 852 to 1,179 s |
-| step_recovery | at most 3 us | 0.69 us | 1.23 us | 0.63 us | |
-| release (datasheet) | none | +14.7 mV, never out of the 15 mV band | +23.1 mV, back within 15 mV in 1.32 us | +10.5 mV, never out of the band | |
-| startup | at most 20 us | 3.74 us | 2.16 us | 4.47 us | 943 to 1,193 s |
-| overhead | at most 12 uW | 10.28 uW at 0.45 V (mean vdd 0.4506 V), 11.73 uW at 0.50 V (0.5003 V) | | | 431 and 497 s |
-| level_shifter | 0 lost edges | 0 in 17 counts, replica 5.80 MHz, shifters 0.250 uW | 0, 0.366 MHz, 0.067 uW | 0, 48.5 MHz, 1.53 uW | 27 to 30 s |
+| function_tt, function | within 15 mV | -0.70 mV (activity 0), -1.02 mV (activity 1) | -1.06 mV, -1.48 mV | +0.70 mV, -1.04 mV | 1,629 to 2,172 s |
+| rank_low (activity 0) | rank agrees | 0.48 V cheaper by 34 % (1,383 against 2,102 fJ a replica cycle), controller ratio 0.648 against 0.658, rank 1 as expected | 0.48 V cheaper by 13 % (18,392 against 21,191 fJ), 0.821 against 0.868, rank 1 as expected | 0.48 V cheaper by 15 % (240 against 283 fJ), 0.843 against 0.846, rank 1 as expected | |
+| rank_high (activity 1) | rank agrees | 0.48 V first, 0.42 V costs 23 % more (2,808 against 2,292 fJ), 1.262 against 1.225, rank 0 as expected | 0.48 V first, 0.42 V costs 13 % more (25,014 against 22,159 fJ), 1.115 against 1.129, rank 0 as expected | 0.42 V first, 0.48 V costs 9.4 % more (999 against 913 fJ), 1.080 against 1.094, rank 0 as expected | |
+| vdd_error_400 | within 15 mV | +2.15 mV (sample 3) | +1.49 mV (sample 1) | +3.73 mV (sample 3) | 256 to 699 s (all 27 regulation runs) |
+| vdd_error_450 | within 15 mV | +2.22 mV (sample 3) | +2.43 mV (sample 3) | +4.14 mV (sample 3) | |
+| vdd_error_500 | within 15 mV | +2.17 mV (sample 3) | +1.28 mV (sample 3) | +3.59 mV (sample 3) | |
+| ripple | at most 25 mV | 14.0 mV (0.40 V, sample 2) | 22.1 mV (0.40 V, sample 3) | 12.8 mV (0.40 V, sample 2) | |
+| efficiency | at least 52 % | 61.04 % (sample 1) | 67.44 % (sample 2) | 50.94 % (sample 2), missed in samples 2 and 3 | |
+| efficiency_typ (stretch) | at least 62 % | 61.04 % (sample 1), missed | | | |
+| loop_stability | at most 25 mV | 4.5 mV (0.40 V, sample 3) | 6.6 mV (0.45 V, sample 3) | 6.1 mV (0.40 V, sample 1) | |
+| step_undershoot | at most 60 mV | 21.8 mV | 24.4 mV | 14.1 mV | 402 to 566 s |
+| step_recovery | at most 3 us | 0.75 us | 1.04 us | 0 (never out of the 15 mV band) | |
+| release (datasheet) | none | +15.1 mV, back within 15 mV in 0.74 us | +23.0 mV, back in 1.44 us | +3.6 mV, never out of the band | |
+| startup | at most 20 us | 3.47 us | 2.10 us | 4.22 us | 404 to 578 s |
+| overhead | at most 12 uW | 10.28 uW at 0.45 V (mean vdd 0.4506 V), 11.73 uW at 0.50 V (0.5003 V) | | | 254 and 284 s |
+| level_shifter | 0 lost edges | 0 in 17 counts, replica 5.80 MHz, shifters 0.250 uW | 0, 0.366 MHz, 0.067 uW | 0, 48.5 MHz, 1.53 uW | 14 s |
 
-In every whole run the controller's N_clk was within two of the replica edges counted in the
-waveform (the prescaler divides by two), the group code at the drivers was right in every clk16
-cycle, and only the slow_cold 0.42 V windows were marked. The planted level-shifter fault was caught
-(faults PASS). The regulation figures come from runs outside CI (below).
+No window of the whole bench was marked. In every whole run the controller's N_clk was within two
+of the replica edges counted in the waveform (the prescaler divides by two), and the group code at
+the drivers was right in every clk16 cycle. The whole bench's simulated energies are taken over
+whole replica cycles (failure note "The whole bench's energy per cycle took a partial replica
+cycle"). The planted level-shifter fault was caught (faults PASS).
 
-### Regulation, outside CI
+### Regulation, nominal, outside CI
 
-CI stops the regulation runs after about a minute ("Run time of the transistor benches"), so their
-rows stay in `signoff/pending`. These runs went to their end with `signoff sim signoff/wurmep.toml
-regulation --corner C --samples 0 --at vset=V` (what `make typical` runs at typ and 0.45 V), one
-run a line, up to eight side by side on the eight cores, on a copy of the tree of the commit
-"Change the loop law so that the tile's forced cycle settles, ..." (the circuit of this commit). The
-efficiency adds the decap's stored energy over the span to the load's power (failure note "The
-regulation bench's efficiency left out the decap").
+CI runs the regulation rows on their mismatch samples only (below). These nominal runs went to their
+end with `signoff sim signoff/wurmep.toml regulation --corner C --samples 0 --at vset=V` (what `make
+typical` runs at typ and 0.45 V), up to eight side by side on the eight cores, on a copy of the tree
+of the commit "Change the loop law so that the tile's forced cycle settles, ...", whose circuit is
+that of this commit. That bench still had a 0.2 ns step (now 0.15 ns). The efficiency adds the
+decap's stored energy over the span to the load's power (failure note "The regulation bench's
+efficiency left out the decap").
 
 | Corner, setpoint | Mean error (worst plateau) | Ripple at 200 uA | Efficiency at 150 uA | Limit cycle at 20 uA | Run time |
 |---|---|---|---|---|---|
@@ -124,71 +133,40 @@ regulation bench's efficiency left out the decap").
 | fast_hot, 0.45 V | -0.83 mV (150 uA), +0.53 and -0.17 mV at 20 and 200 uA | 8.7 mV | 51.87 % | 5.0 mV | 580 s |
 | fast_hot, 0.50 V | -0.58 mV (100 uA), -0.05 mV at 20 uA | | | 2.7 mV | 571 s |
 
-At fast_hot the nominal run gives 51.87 %, so the efficiency row still misses there (failure note
-"Efficiency at fast_hot below 52 %"). The span of 1 us holds only a few turns of the limit cycle, so
-where its ends fall moves the figure by up to about a point. At slow_cold and 0.40 V the ripple at
-200 uA is 9.6 mV. With the law before, whose half-unit step fired after eight equal decisions
-either way, the same deck gave 22.6 mV, because the window still held the recovery from the load
-ramp (failure note "The 200 uA window at 0.40 V and slow_cold held the ramp's recovery"). At
-slow_cold and 0.45 V the 150 uA window still opens with vdd 12.2 mV low, so its mean error holds
-part of the recovery.
+At fast_hot the nominal run gives 51.87 %, so the efficiency row misses there (failure note
+"Efficiency at fast_hot below 52 %"). The 1 us span can read several points high or low, because
+charge on the flying capacitors moves within it; the typ samples at 0.45 V read 61.0 to 65.8 %
+against this run's 60.28 %. The ripple at 0.40 V and the mean errors at slow_cold still held part
+of the recovery from the load ramp here and in CI (failure note "The 200 uA window at 0.40 V and
+slow_cold held the ramp's recovery").
 
-### Regulation with mismatch, outside CI
+### Regulation with mismatch, in CI
 
-The three mismatch samples of each regulation row (the kit's local mismatch, seeds 1 to 3) ran to
-their end with `signoff sim signoff/wurmep.toml regulation --corner C --samples 3 --at
-vset=0.40,0.45,0.50`, one corner a clone of the commit "Add the failure note on the efficiency miss
-at fast_hot", the three corners side by side with up to 30 runs on the eight cores, which took 66
-minutes in all; a run took 1,538 to 3,238 s of wall time. That circuit had the comparator-clock
-trip, the clock input buffer and the comparator before their changes. The worst sample of each row:
+Each run of the regulation rows in the CI run above, samples 1, 2 and 3 of the kit's local mismatch
+(mean error is the worst plateau's, ripple is at 200 uA):
 
-| Row | Limit | typ | slow_cold | fast_hot |
+| Corner, setpoint | Mean error (mV) | Ripple (mV) | Efficiency at 150 uA (%) | Limit cycle at 20 uA (mV) |
 |---|---|---|---|---|
-| vdd_error_400 | within 15 mV | +6.02 mV (sample 3) | -3.15 mV (sample 1) | +7.28 mV (sample 3) |
-| vdd_error_450 | within 15 mV | -4.44 mV (sample 1) | +3.26 mV (sample 3) | +5.90 mV (sample 3) |
-| vdd_error_500 | within 15 mV | -4.52 mV (sample 1) | +1.78 mV (sample 3) | +4.99 mV (sample 3) |
-| ripple | at most 25 mV | 21.3 mV (0.40 V, sample 3) | 12.4 mV (0.40 V, sample 1) | 12.8 mV (0.40 V, sample 2) |
-| efficiency | at least 52 % | 60.21 % (sample 2) | 67.34 % (sample 1) | 50.27 % (sample 1), missed in all three samples and the nominal run |
-| efficiency_typ (stretch) | at least 62 % | 60.21 % (sample 2), missed in every sample and the nominal run | | |
-| loop_stability | at most 25 mV | 9.6 mV (0.40 V, sample 1) | 10.3 mV (0.50 V, sample 1) | 9.2 mV (0.40 V, sample 2) |
+| typ, 0.40 V | +1.43, -1.59, +2.15 | 11.8, 14.0, 10.0 | | 4.4, 4.3, 4.5 |
+| typ, 0.45 V | +1.48, -1.46, +2.22 | 8.3, 8.4, 8.6 | 61.04, 65.65, 65.83 | 3.2, 4.4, 3.2 |
+| typ, 0.50 V | +1.81, -0.85, +2.17 | | | 3.3, 3.3, 3.2 |
+| slow_cold, 0.40 V | +1.49, +0.24, +1.32 | 16.3, 11.0, 22.1 | | 4.1, 4.2, 2.8 |
+| slow_cold, 0.45 V | +0.90, -1.10, +2.43 | 5.8, 5.0, 5.6 | 67.81, 67.44, 67.49 | 2.9, 2.7, 6.6 |
+| slow_cold, 0.50 V | +1.15, -0.39, +1.28 | | | 1.5, 3.6, 1.6 |
+| fast_hot, 0.40 V | +3.66, -1.45, +3.73 | 12.7, 12.8, 11.3 | | 6.1, 2.3, 3.4 |
+| fast_hot, 0.45 V | +3.66, -1.10, +4.14 | 8.8, 8.6, 9.1 | 52.08, 50.94, 51.34 | 4.5, 5.0, 5.3 |
+| fast_hot, 0.50 V | +3.18, -1.04, +3.59 | | | 3.9, 4.1, 3.4 |
 
-Three fixed seeds do not bound the comparator's offset spread, so this table does not show the
-mean-Vdd rows holding with mismatch. On that circuit 16 samples of the sense path at fast_hot put
-the comparator's trip from -13.0 to +8.5 mV off the setpoint, and samples beyond these seeds
-regulated more than 15 mV below it. The comparator of this commit spreads with a sigma of 1.27, 1.14
-and 1.99 mV at typ, slow_cold and fast_hot, worst -3.0, -3.0 and +3.5 mV in 16 samples a corner
-(`make offset`, below).
+The slow_cold ripple at 0.40 V spreads from 11.0 to 22.1 mV because its window still holds part of
+the loop's recovery from the load ramp. With sample 3 the same run gave 6.4 mV with a 0.2 ns step,
+and a copy of the bench that waits 1.6 us after the ramp instead of 0.6 us gave 7.42 to 7.50 mV in
+the three samples (failure note "The 200 uA window at 0.40 V and slow_cold held the ramp's
+recovery"). That wait was not kept, because in its CI run one sample at slow_cold and 0.45 V
+stopped with "Timestep too small".
 
-Each run's figures, samples 1, 2 and 3 (mean error is the worst plateau's):
-
-| Corner, setpoint | Mean error (mV) | Ripple at the last plateau (mV) | Efficiency at 150 uA (%) | Limit cycle at 20 uA (mV) |
-|---|---|---|---|---|
-| typ, 0.40 V | -4.78, +0.42, +6.02 | 14.2, 11.3, 21.3 | | 9.6, 7.5, 8.0 |
-| typ, 0.45 V | -4.44, +3.43, +2.94 | 6.0, 8.4, 8.4 | 60.23, 60.21, 61.85 | 3.7, 6.5, 4.2 |
-| typ, 0.50 V | -4.52, +0.98, +2.98 | 14.0, 5.0, 4.1 | | 4.2, 3.7, 4.3 |
-| slow_cold, 0.40 V | -3.15, +1.00, +2.46 | 12.4, 10.0, 7.7 | | 6.1, 5.6, 4.0 |
-| slow_cold, 0.45 V | -2.88, -1.41, +3.26 | 5.8, 5.6, 6.2 | 67.34, 67.58, 67.48 | 2.8, 2.8, 5.8 |
-| slow_cold, 0.50 V | -1.77, -0.88, +1.78 | 2.9, 4.7, 3.4 | | 10.3, 7.6, 9.0 |
-| fast_hot, 0.40 V | +2.18, +1.02, +7.28 | 12.7, 12.8, 10.7 | | 6.2, 9.2, 7.4 |
-| fast_hot, 0.45 V | +1.58, +1.42, +5.90 | 8.6, 8.2, 11.0 | 50.27, 50.54, 51.10 | 4.9, 4.5, 4.8 |
-| fast_hot, 0.50 V | -2.17, +0.88, +4.99 | 7.3, 7.4, 8.0 | | 2.7, 4.0, 3.9 |
-
-The efficiency figures come from copies of the 0.45 V runs' folders, cut at the end of the 150 uA
-plateau and run again with the bench's present measure, which adds the decap's stored energy over
-the span to the load's power (the runs above had the load's power alone). Without that term the same
-runs gave 61.71, 63.89 and 60.43 % at typ and 64.58, 62.74 and 64.10 % at slow_cold: vdd started and
-ended the 1 us span at different phases of the limit cycle, and at slow_cold it was still climbing
-back from the ramp, by 6 to 12 mV over the span, so the decap took or gave up to 5 uW. The nominal
-runs, cut the same way, gave 60.54 % at typ, 67.42 % at slow_cold and 51.53 % at fast_hot. At
-fast_hot the array drew 100.2 uW of the 129.4 uW (nominal), and everything else on vin and vref 29.2
-uW, against 89.7 of 109.0 uW at typ. Sample 3 sits above the setpoint at every corner, as a
-comparator offset of the same sample would.
-
-On the circuit of this commit only fast_hot at 0.45 V was run with its samples (`signoff sim
-signoff/wurmep.toml regulation --corner fast_hot --samples 3 --at vset=0.45`, three side by side
-with up to six other runs on the machine). Samples 1, 2 and 3 gave 52.01, 51.81 and 52.92 %, so the
-efficiency row still misses in one of them, with mean errors of +3.46, -0.95 and +4.29 mV, ripple
-8.99, 8.66 and 8.78 mV and limit cycles of 4.77, 4.96 and 4.51 mV.
+Three fixed seeds do not bound the comparator's offset spread. The sense path's own bench spreads
+with a sigma of 1.27, 1.14 and 1.99 mV at typ, slow_cold and fast_hot, worst -3.0, -3.0 and
++3.5 mV in 16 samples a corner (`make offset`, below), against the 15 mV of the mean-Vdd rows.
 
 ### Blocks, outside CI
 
@@ -232,14 +210,14 @@ SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is
 
 | Command | What it does |
 |---|---|
-| `make typical` | a newcomer's first run: builds the controller and runs the regulation bench at 0.45 V and the typical corner, printing its figures (15 to 20 minutes) |
-| `make whole` | the whole circuit with the tile pipeline at the typical corner, both activities, printing the function and rank figures (about an hour a run) |
-| `make check` | the test command: builds from source, runs the pytest suite, then `signoff run signoff/wurmep.toml` whole |
+| `make typical` | a newcomer's first run: builds the controller and runs the regulation bench at 0.45 V and the typical corner, printing its figures (about 8 minutes at 3.7 ms a Newton iteration, twice that on a slower machine) |
+| `make whole` | the whole circuit with the tile pipeline at the typical corner, both activities, printing the function and rank figures (about half an hour a run at 3.7 ms an iteration) |
+| `make check` | the test command: builds from source, runs the pytest suite, then `signoff run signoff/wurmep.toml` whole (about an hour on eight cores at 3.7 ms an iteration) |
 | `make test` | the pytest suite alone |
 | `make figures` | every transistor bench at the typical corner |
 | `make driver`, `make counter` | the group enable retiming at slow_cold and fast_hot, and the replica counter from every state at every corner; no row names these benches, so CI does not run them |
 | `make offset` | the comparator's trip against the DAC's setpoint with 16 mismatch samples at each corner, 48 runs of about 2.3 CPU-minutes; no row names this bench, so CI does not run it |
-| `make crossed` | each block's shortest bench once at the crossed corners of `sweeps/crossed.toml`, outside CI ("Crossed corners"), about three hours of one core run by run |
+| `make crossed` | each block's shortest bench once at the crossed corners of `sweeps/crossed.toml`, outside CI ("Crossed corners"), about 75 minutes of one core run by run |
 | `make speed`, `make accuracy` | the cost of a 1 us slice of the whole bench with the first cut's and the current integration settings, and the power stage against a tight reference (`CORNERS=typ` for one corner) |
 | `python3 sweeps/tile_load.py --timing` | the tile pipeline's load, replica frequency and timing at every corner ("Tile load") |
 
@@ -251,7 +229,7 @@ SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is
 | `rtl/` | the controller in SystemVerilog and its d_cosim shell |
 | `benches/` | the ngspice benches, the shared bench frame and the tile pipeline that loads the whole bench |
 | `wurmep/` | measurements in Python and the cycle-level iteration of the regulation loop |
-| `tests/` | pytest cases, with their waveform and log inputs in `tests/cases/` |
+| `tests/` | pytest cases, with their waveform, log and decision inputs in `tests/cases/`, and the Icarus testbench that checks the controller's law against the cycle-level iteration |
 | `sweeps/` | design sweeps run by hand, with their results in `doc/` |
 | `tools/` | generators of the counter and driver timing benches and of the DAC, and the speed and accuracy runs |
 | `signoff/` | the sign-off configuration, the copy of the locked limits, and the pending list |
