@@ -186,6 +186,7 @@ bench took 3.8 ms an iteration at typ. The whole bench's runs took 1,651 and 1,7
 load_step 504, 402 and 566 s, startup 445, 404 and 578 s at typ, slow_cold and fast_hot, overhead
 254 and 284 s, level_shift 14 s, and the regulation runs (0.15 ns, 0.6 us after each ramp) 256 to
 699 s.
-The CI run of the commit that added a 1.6 us wait after the regulation ramps ended with that
-bench's run at slow_cold, 0.45 V and sample 3 stopped, and the wait was taken back (failure note
+The CI run of the commit that added a 1.6 us wait after the regulation ramps took 64 minutes
+(3,833 s) and ended with that bench's run at slow_cold, 0.45 V and sample 3 stopped, so the wait
+was taken back (failure note
 "The 200 uA window at 0.40 V and slow_cold held the ramp's recovery").

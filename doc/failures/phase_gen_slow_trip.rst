@@ -86,5 +86,6 @@ through at 0.2 ns.
 **A stop at 0.15 ns.** With the regulation bench waiting 1.6 us instead of 0.6 us after each ramp
 below 0.50 V (the commit "Wait 1.6 us after each regulation ramp below 0.50 V, ..."), the CI run
 (``bash .ci/run`` on a fresh clone) stopped the run at slow_cold, 0.45 V and sample 3 at 6.37904 us,
-4.0 ns after a rising edge of clk16. That commit was taken back, and the bench with the 0.6 us wait
-had run all 27 runs to their ends at 0.15 ns in the CI run before. No run was tried at 0.1 ns.
+4.0 ns after a rising edge of clk16, and the other 26 regulation runs went to their ends (CI ended
+SIGNOFF FAIL after 3,833 s). That commit was taken back, and the bench with the 0.6 us wait had run
+all 27 runs to their ends at 0.15 ns in the CI run before. No run was tried at 0.1 ns.
