@@ -98,11 +98,11 @@ Cost of each bench
      - CPU in all
    * - regulation
      - 27 (3 setpoints, 3 corners, 3 samples)
-     - 4.4, 8.0 and 6.8 us at 0.40, 0.45 and 0.50 V
+     - 4.4, 8.0 and 6.8 us at 0.40, 0.45 and 0.50 V, with a 0.15 ns step
      - 98 s/us at typ (0.40 V), 99 to 109 s/us at slow_cold (0.40, 0.45 and 0.50 V, 14,200
-       iterations/us), 125 s/us at fast_hot (0.45 V)
-     - about 320 min by these rates; the 27 runs with mismatch took 66 minutes of the whole
-       machine (below)
+       iterations/us), 125 s/us at fast_hot (0.45 V), at 0.25 ns
+     - about 320 min by these rates; 213 min in the CI run of "Give the crossed corners on the
+       resized comparator, ..." (256 to 699 s a run, below)
    * - load_step
      - 3
      - 8.0 us

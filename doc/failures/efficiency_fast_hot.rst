@@ -71,8 +71,8 @@ times, which only the mismatch samples can judge. That change was not made.
 
 **The span.** On the loop law of the commit "Change the loop law so that the tile's forced cycle
 settles, ...", the typ samples at 0.45 V gave 61.04, 65.76 and 65.90 % against 60.28 % nominal
-(``signoff sim signoff/wurmep.toml regulation --corner typ --samples 3 --at vset=0.45``, sample 1
-at 0.15 ns, the rest at 0.2 ns). Copies of the nominal run and of sample 2 with the array's
+(schematic, ``signoff sim signoff/wurmep.toml regulation --corner typ --samples 3 --at
+vset=0.45``, sample 1 at 0.15 ns, the rest at 0.2 ns). Copies of the nominal run and of sample 2 with the array's
 ammeter and the group enables saved put the difference in the array alone (90.59 against 83.69 uW,
 the rest 18.10 and 18.39 uW). Over 4.4 to 4.9 us sample 2's array drew only 0.85 of half the charge
 that the load and the decap took, and 1.01 over the next half microsecond, so charge stored on the

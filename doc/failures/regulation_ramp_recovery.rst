@@ -1,11 +1,12 @@
 The 200 uA window at 0.40 V and slow_cold held the ramp's recovery
 ===================================================================
 
-**Seen in** the regulation bench at slow_cold and 0.40 V (nominal, ``signoff sim signoff/wurmep.toml
-regulation --corner slow_cold --samples 0 --at vset=0.40``) after the comparator was resized for
-offset, with the loop law before the commit "Change the loop law so that the tile's forced cycle
-settles, ...": ripple_mv = 22.6 mV, against 11.2 mV for a copy of the same deck with the comparator before.
-The window held a run of eleven equal decisions where the comparator before gave at most eight.
+**Seen in** the regulation bench at slow_cold and 0.40 V (schematic, nominal, ``signoff sim
+signoff/wurmep.toml regulation --corner slow_cold --samples 0 --at vset=0.40``) after the comparator
+was resized for offset, with the loop law before the commit "Change the loop law so that the tile's
+forced cycle settles, ...": ripple_mv = 22.6 mV, against 11.2 mV for a copy of the same deck with
+the comparator before. The window held a run of eleven equal decisions where the comparator before
+gave at most eight.
 
 **Cause.** The comparator has no memory that matters here. Copies of signoff's run folder that also
 saved vset, up, clk_cmp, clk16, the held gates and the group enables showed that every decision
